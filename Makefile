@@ -1,0 +1,34 @@
+XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists logic sim check clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem needs its user folder, and parallel runs need the undo buffer in memory
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $<
+	@test -s $@
+
+# logic: lna_ctrl RTL -> sky130_fd_sc_hd gate netlist (Yosys) -> SPICE subcircuit of kit cells
+PDK_ROOT ?= /opt/pdk
+LOGIC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LOGIC_OUT := build/logic/lna_ctrl
+
+logic: $(LOGIC_OUT).v $(LOGIC_OUT).spice
+
+# Yosys writes the Verilog and the JSON the converter reads in one run; TMPDIR=/tmp keeps abc from hanging
+$(LOGIC_OUT).v $(LOGIC_OUT).json &: rtl/lna_ctrl.sv scripts/synth_ctrl.tcl $(LOGIC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+	@mkdir -p build/logic
+	@rm -f $(LOGIC_OUT).v $(LOGIC_OUT).json
+	PDK_ROOT=$(PDK_ROOT) TMPDIR=/tmp yosys -q -l build/logic/synth_ctrl.log -c scripts/synth_ctrl.tcl
+	@test -s $(LOGIC_OUT).v && test -s $(LOGIC_OUT).json
+
+$(LOGIC_OUT).spice: $(LOGIC_OUT).json scripts/cells_to_spice.py $(LOGIC_HD)/spice/sky130_fd_sc_hd.spice
+	python3 scripts/cells_to_spice.py --kit $(LOGIC_HD)/spice/sky130_fd_sc_hd.spice $< $@
+
+clean:
+	rm -rf build

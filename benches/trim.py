@@ -1,0 +1,125 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from dunwakelna.data import MeasurementError
+from dunwakelna.noise import max_noise_figure
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+TARGET_DB = 12.0
+MID_BAND = 0.65e9
+CODES = range(16)
+
+CIRCUIT = """
+.include "{netlist}"
+.include "{kit_cells}"
+.include "{root}/spice/dunwakelna.spice"
+.include "{root}/benches/environment.spice"
+.include "{root}/benches/drive.spice"
+.param code=8
+vdd vdd 0 {{vdd}}
+vpd pd_src 0 0
+vs src 0 dc 0 ac 1
+rsrc src rfin 50
+xpad rfin 0 lna_pad
+xdut vdd 0 rfin outp outn pd trim0 trim1 trim2 trim3 dunwakelna
+xmix outp outn 0 mixer_load
+"""
+
+# PRODUCTION TRIM
+# The die is trimmed at 27 C and 1.8 V on the tester, whatever corner it came from, so these
+# two lines override the header's temperature and supply. The last .temp and .param win.
+SEARCH = """
+.temp 27
+.param vdd=1.8
+.control
+foreach step {codes}
+  alterparam code = $step
+  reset
+  ac lin 1 {mid_band} {mid_band}
+  let gain = db(2*(v(outp)-v(outn)))
+  echo "search $step $&gain"
+  destroy all
+end
+.endc
+"""
+
+# CHECK AT THE CORNER
+CHECK = """
+.control
+set wr_vecnames
+set wr_singlescale
+alterparam code = {code}
+reset
+ac lin 71 0.3g 1.0g
+let gain = db(2*(v(outp)-v(outn)))
+let gain_mid = gain[35]
+echo "check gain_min $&vecmin(gain)"
+echo "check gain_mid $&gain_mid"
+noise v(outp,outn) vs lin 61 0.4g 1.0g
+wrdata noise.dat onoise_spectrum inoise_spectrum
+destroy all
+alterparam code = 8
+reset
+ac lin 1 {mid_band} {mid_band}
+let gain = db(2*(v(outp)-v(outn)))
+echo "check gain_untrimmed $&gain"
+.endc
+"""
+
+
+def simulate(folder, name, body):
+    deck = folder / f"{name}.sp"
+    text = f"* {name}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n" + CIRCUIT.format(
+        netlist=os.environ["SIGNOFF_NETLIST"], kit_cells=KIT_CELLS, root=ROOT) + body + ".end\n"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    errors = [line for line in done.stdout.splitlines() if re.match(r"\s*(Error|ERROR|error:)", line)]
+    if done.returncode or errors:
+        raise MeasurementError(f"ngspice failed on {deck}: {errors[:2] or done.returncode}")
+    return done.stdout
+
+
+def values(text, tag):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == tag:
+            found[words[1]] = float(words[2])
+    return found
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+
+    search = values(simulate(folder, "search", SEARCH.format(codes=" ".join(map(str, CODES)), mid_band=MID_BAND)), "search")
+    gains = {int(code): gain for code, gain in search.items()}
+    if sorted(gains) != list(CODES):
+        raise MeasurementError(f"the trim search measured codes {sorted(gains)}, not 0 to 15")
+    code = min(CODES, key=lambda step: (abs(gains[step] - TARGET_DB), step))
+
+    check = values(simulate(folder, "check", CHECK.format(code=code, mid_band=MID_BAND)), "check")
+    missing = {"gain_min", "gain_mid", "gain_untrimmed"} - set(check)
+    if missing:
+        raise MeasurementError(f"the corner run printed no {', '.join(sorted(missing))}")
+    nf = max_noise_figure(folder / "noise.dat", float(os.environ["SIGNOFF_TEMP"]), 50.0, 0.4e9, 1.0e9)
+
+    for step in CODES:
+        print(f"search_code{step}_db = {gains[step]:.4f}")
+    print(f"code = {code}")
+    print(f"gain_trimmed_db = {check['gain_mid']:.4f}")
+    print(f"gain_min_db = {check['gain_min']:.4f}")
+    print(f"nf_max_db = {nf:.4f}")
+    print(f"gain_untrimmed_db = {check['gain_untrimmed']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, subprocess.TimeoutExpired, KeyError, ValueError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)
