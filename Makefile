@@ -30,5 +30,14 @@ $(LOGIC_OUT).v $(LOGIC_OUT).json &: rtl/lna_ctrl.sv scripts/synth_ctrl.tcl $(LOG
 $(LOGIC_OUT).spice: $(LOGIC_OUT).json scripts/cells_to_spice.py $(LOGIC_HD)/spice/sky130_fd_sc_hd.spice
 	python3 scripts/cells_to_spice.py --kit $(LOGIC_HD)/spice/sky130_fd_sc_hd.spice $< $@
 
+# the whole LNA on transistors at typical, every bench that the sign-off runs
+SIM_BENCHES := wakeup supply noise sp startup trim headroom
+
+sim: all
+	@for bench in $(SIM_BENCHES); do signoff sim signoff/dunwakelna.toml $$bench --corner tt --samples 0 || exit 1; done
+
+check: all
+	python3 -m pytest -q tests
+
 clean:
 	rm -rf build

@@ -2,11 +2,11 @@
 * Pad and ESD capacitance at the pin, and the input choke outside the core. The choke has
 * Q 10 at 0.65 GHz from a loss resistor across it, and 1 ohm in series, so that its DC drop
 * under the CG current is that of a real winding.
-.subckt lna_pad RFIN VSS
+.subckt lna_pad RFIN VSS rwinding=1
 cpad RFIN VSS 0.5p
 lchoke RFIN winding 42n
 rloss RFIN winding 1715
-rwinding winding VSS 1
+rwinding winding VSS {rwinding}
 .ends lna_pad
 
 * MIXER INPUT

@@ -20,11 +20,14 @@ L 7 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=IREF dir=inout}
 T {IREF} 75 -6 0 1 0.15 0.15 {}
 L 7 80 20 100 20 {}
-B 5 97.5 17.5 102.5 22.5 {name=VBCG dir=out}
-T {VBCG} 75 14 0 1 0.15 0.15 {}
+B 5 97.5 17.5 102.5 22.5 {name=ICAS dir=inout}
+T {ICAS} 75 14 0 1 0.15 0.15 {}
 L 7 80 40 100 40 {}
-B 5 97.5 37.5 102.5 42.5 {name=VBCS dir=out}
-T {VBCS} 75 34 0 1 0.15 0.15 {}
+B 5 97.5 37.5 102.5 42.5 {name=VBCG dir=out}
+T {VBCG} 75 34 0 1 0.15 0.15 {}
+L 7 80 60 100 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=VBCS dir=out}
+T {VBCS} 75 54 0 1 0.15 0.15 {}
 L 7 -80 40 -100 40 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=EN dir=in}
 T {EN} -75 34 0 0 0.15 0.15 {}

@@ -9,7 +9,7 @@ from dunwakelna.noise import max_noise_figure
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-TARGET_DB = 12.0
+TARGET_DB = 12.3
 MID_BAND = 0.65e9
 CODES = range(16)
 
@@ -57,9 +57,11 @@ reset
 ac lin 71 0.3g 1.0g
 let gain = db(2*(v(outp)-v(outn)))
 let gain_mid = gain[35]
-echo "check gain_min $&vecmin(gain)"
+let gain_low = vecmin(gain)
+echo "check gain_min $&gain_low"
 echo "check gain_mid $&gain_mid"
 noise v(outp,outn) vs lin 61 0.4g 1.0g
+setplot noise1
 wrdata noise.dat onoise_spectrum inoise_spectrum
 destroy all
 alterparam code = 8
@@ -77,8 +79,9 @@ def simulate(folder, name, body):
         netlist=os.environ["SIGNOFF_NETLIST"], kit_cells=KIT_CELLS, root=ROOT) + body + ".end\n"
     deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in done.stdout.splitlines() if re.match(r"\s*(Error|ERROR|error:)", line)]
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|ERROR|error:)", line)]
     if done.returncode or errors:
         raise MeasurementError(f"ngspice failed on {deck}: {errors[:2] or done.returncode}")
     return done.stdout

@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 80 {}
+T {@symname} -60 85 0 0 0.25 0.25 {}
+T {@name} -60 -40 0 0 0.25 0.25 {}
+L 7 -80 0 -100 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
+T {VDD} -75 -6 0 0 0.15 0.15 {}
+L 7 -80 20 -100 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
+T {VSS} -75 14 0 0 0.15 0.15 {}
+L 7 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=IREF dir=inout}
+T {IREF} 75 -6 0 1 0.15 0.15 {}
+L 7 80 40 100 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=ICAS dir=inout}
+T {ICAS} 75 34 0 1 0.15 0.15 {}
+L 7 -80 40 -100 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=EN dir=in}
+T {EN} -75 34 0 0 0.15 0.15 {}
+L 7 -80 60 -100 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=EN_B dir=in}
+T {EN_B} -75 54 0 0 0.15 0.15 {}
+L 7 80 20 100 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=FC_DONE dir=out}
+T {FC_DONE} 75 14 0 1 0.15 0.15 {}
