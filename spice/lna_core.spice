@@ -8,9 +8,9 @@ xmirror VDD VSS IREF ICAS VBCG VBCS EN EN_B lna_mirror
 * ESTIMATED WIRE LOADS
 * These go when the core is drawn. Every MIM has its bottom plate on a port or on VSS, and the
 * bottom-plate estimate (12.4 aF/um2, 41 aF/um of edge) is added to the port's wire load.
-cw_rfin RFIN VSS 65f
+cw_rfin RFIN VSS 110f
 cw_x X VSS 130f
-cw_y Y VSS 255f
+cw_y Y VSS 431f
 cw_outp OUTP VSS 50f
 cw_outn OUTN VSS 50f
 cw_t3 T3 VSS 20f

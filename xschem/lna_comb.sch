@@ -56,10 +56,10 @@ C {devices/lab_pin.sym} 640 190 0 0 {name=l25 lab=S4}
 C {devices/lab_pin.sym} 640 250 0 0 {name=l26 lab=T4}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l27 lab=VSS}
 T {RS4 650 ohm, RL1 || RS4 = 5 (RL2 || RS3)} 580 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 220 0 0 {name=CX2 W=30 L=30 MF=11 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 220 0 0 {name=CX2 W=30 L=30 MF=22 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 190 0 0 {name=l28 lab=S3}
 C {devices/lab_pin.sym} 960 250 0 0 {name=l29 lab=Y}
-T {20 pF, 27 ohm at 0.3 GHz, under RS3/5} 900 270 0 0 0.2 0.2 {}
+T {40 pF, 13 ohm at 0.3 GHz, well under 1/gm3} 900 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 220 0 0 {name=CX1 W=30 L=33 MF=3 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 190 0 0 {name=l30 lab=S4}
 C {devices/lab_pin.sym} 1280 250 0 0 {name=l31 lab=X}
@@ -72,21 +72,29 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 440 0 0 {name=CT4 W=30 L=33 MF=2 model=cap_m
 C {devices/lab_pin.sym} 0 410 0 0 {name=l34 lab=T4}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l35 lab=VSS}
 T {4 pF tail bypass} -60 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 320 440 0 0 {name=RD3A W=5.73 L=0.966 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 320 440 0 0 {name=RD3A W=5.73 L=1.67 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 320 410 0 0 {name=l36 lab=VDD}
 C {devices/lab_pin.sym} 320 470 0 0 {name=l37 lab=OUTN}
 C {devices/lab_pin.sym} 300 440 0 0 {name=l38 lab=VSS}
-T {two in parallel, RD 63 ohm} 260 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 640 440 0 0 {name=RD3B W=5.73 L=0.966 mult=1 model=res_high_po spiceprefix=X}
+T {three in parallel, RD 55 ohm} 260 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 640 440 0 0 {name=RD3B W=5.73 L=1.67 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 640 410 0 0 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 640 470 0 0 {name=l40 lab=OUTN}
 C {devices/lab_pin.sym} 620 440 0 0 {name=l41 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 960 440 0 0 {name=RD4A W=5.73 L=0.966 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 960 440 0 0 {name=RD3C W=5.73 L=1.67 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 960 410 0 0 {name=l42 lab=VDD}
-C {devices/lab_pin.sym} 960 470 0 0 {name=l43 lab=OUTP}
+C {devices/lab_pin.sym} 960 470 0 0 {name=l43 lab=OUTN}
 C {devices/lab_pin.sym} 940 440 0 0 {name=l44 lab=VSS}
-T {two in parallel, RD 63 ohm} 900 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 440 0 0 {name=RD4B W=5.73 L=0.966 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1280 440 0 0 {name=RD4A W=5.73 L=1.67 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1280 410 0 0 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 1280 470 0 0 {name=l46 lab=OUTP}
 C {devices/lab_pin.sym} 1260 440 0 0 {name=l47 lab=VSS}
+T {three in parallel, RD 55 ohm} 1220 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 440 0 0 {name=RD4B W=5.73 L=1.67 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 1600 410 0 0 {name=l48 lab=VDD}
+C {devices/lab_pin.sym} 1600 470 0 0 {name=l49 lab=OUTP}
+C {devices/lab_pin.sym} 1580 440 0 0 {name=l50 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 660 0 0 {name=RD4C W=5.73 L=1.67 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l51 lab=VDD}
+C {devices/lab_pin.sym} 0 690 0 0 {name=l52 lab=OUTP}
+C {devices/lab_pin.sym} -20 660 0 0 {name=l53 lab=VSS}

@@ -34,10 +34,10 @@ C {sky130_fd_pr/res_high_po.sym} 1280 0 0 0 {name=RL2D W=5.73 L=6.42 mult=1 mode
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l15 lab=Y}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CIN2 W=30 L=27.5 MF=3 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CIN2 W=30 L=27.5 MF=6 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l17 lab=G2}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l18 lab=RFIN}
-T {5 pF, four times the gate capacitance} 1540 50 0 0 0.2 0.2 {}
+T {10 pF, three times the gate capacitance with its Miller part} 1540 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=RB2 W=0.69 L=42.3 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l19 lab=VBCS}
 C {devices/lab_pin.sym} 0 250 0 0 {name=l20 lab=G2}
