@@ -34,27 +34,40 @@ swing at the high-impedance node X. M4 carries a small share of the X current.
 Chosen values
 -------------
 
-=================  ==========  ==========================================
+Currents and transconductances are from the operating point at tt, 1.8 V, 27 C, code 8, read in a
+scratch run on the netlists that `make all` builds.
+
+=================  ==========  ==================================================
 Element            Value       Reason
-=================  ==========  ==========================================
-M1                 140/0.15    1.33 mA, gm1 + gmb1 near 21 mS for the match
-M2                 1400/0.15   6.9 mA, gm2 near 100 mS, so gm2 Rs near 5
-RL1                650 ohm     0.86 V drop at tt
+=================  ==========  ==================================================
+M1                 140/0.15    1.22 mA, gm1 + gmb1 near 20 mS for the match
+MC1                70/0.15     cascode on VCAS, so that M1 does not follow VDD
+M2                 1400/0.15   7.1 mA, gm2 112 mS, so gm2 Rs near 5.6
+CIN2               10 pF       three times the gate capacitance with its Miller part
+RL1                650 ohm     0.8 V drop at tt
 RS4                650 ohm     GX' = 3.1 mS
-RL2                107 ohm     0.74 V drop at tt, four strips in parallel
+RL2                107 ohm     0.76 V drop at tt, four strips in parallel
 RS3                150 ohm     GY' = 16.0 mS = 5.2 GX'
-M3                 300/0.15    1.5 mA at code 8, gm3 near 26 mS
-M4                 16/0.15     0.2 mA at code 8
-CX2                20 pF       26.5 ohm at 0.3 GHz, under RS3/5 = 30 ohm
+M3                 300/0.15    1.55 mA at code 8, gm3 24 mS
+M4                 16/0.15     0.17 mA at code 8
+CX2                40 pF       13 ohm at 0.3 GHz, well under 1/gm3 and RS3/5
 CX1                6 pF        88 ohm at 0.3 GHz, under RS4/5 = 130 ohm
 CT3, CT4           14.5, 4 pF  tail bypass
-RD3, RD4           60 ohm      12.4 dB at code 8 at tt
-=================  ==========  ==========================================
+RD3, RD4           55 ohm      12.5 dB at code 8 at tt
+=================  ==========  ==================================================
 
 The drops in RL1 and RL2 are larger than the plan's because the gates of M3 and M4 no longer sit
-on X and Y. X and Y only have to keep M1 and M2 in saturation, while the sources of M3 and M4 sit
+on X and Y. X and Y only have to keep MC1 and M2 in saturation, while the sources of M3 and M4 sit
 one VGS below VDD, whatever X and Y do. This is what keeps the tail sinks in saturation at 1.62 V
 with fast devices at 85 C, where constant-gm bias makes every I R drop largest.
+
+CIN2 and CX2 came out twice the first estimate. With 5 pF the gate of M2 saw only about 55% of the
+input, because its Miller capacitance is as large as CIN2, and with 20 pF the source of M3 did not
+follow Y closely enough below 0.5 GHz. Both cost about 0.2 dB of NF each at ff_hot.
+
+M2 has no cascode. A cascode on M2 held its current to half the supply sensitivity, but added
+0.3 dB of NF at 1 GHz. The M2 replica sits at VGS while M2 sits near 1.1 V, and the pfet that feeds
+the replica is sized for that drain bias at tt.
 
 Output load
 -----------

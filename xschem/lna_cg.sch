@@ -29,11 +29,11 @@ C {devices/lab_pin.sym} 640 -30 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 640 30 0 0 {name=l10 lab=X}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l11 lab=VSS}
 T {650 ohm, 0.86 V drop, GX for cancellation} 580 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 960 0 0 0 {name=RF1 W=0.69 L=42.3 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 960 0 0 0 {name=RF1 W=0.69 L=9.73 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l12 lab=VBCG}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l13 lab=G1}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l14 lab=VSS}
-T {20 kohm gate filter} 900 50 0 0 0.2 0.2 {}
+T {5 kohm gate filter, 50 ns with CG1} 900 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 0 0 0 {name=CG1 W=30 L=27.5 MF=6 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l15 lab=G1}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l16 lab=VSS}

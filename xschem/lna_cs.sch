@@ -38,11 +38,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CIN2 W=30 L=27.5 MF=6 model=c
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l17 lab=G2}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l18 lab=RFIN}
 T {10 pF, three times the gate capacitance with its Miller part} 1540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=RB2 W=0.69 L=42.3 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=RB2 W=0.69 L=9.73 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l19 lab=VBCS}
 C {devices/lab_pin.sym} 0 250 0 0 {name=l20 lab=G2}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l21 lab=VSS}
-T {20 kohm, corner 1.6 MHz with CIN2} -60 270 0 0 0.2 0.2 {}
+T {5 kohm, 50 ns with CIN2} -60 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 220 0 0 {name=MPD2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 190 0 1 {name=l22 lab=G2}
 C {devices/lab_pin.sym} 300 220 0 0 {name=l23 lab=EN_B}

@@ -12,6 +12,7 @@ C {devices/opin.sym} -200 -320 0 0 {name=p5 lab=VBCG}
 C {devices/opin.sym} -200 -300 0 0 {name=p6 lab=VBCS}
 C {devices/ipin.sym} -200 -280 0 0 {name=p7 lab=EN}
 C {devices/ipin.sym} -200 -260 0 0 {name=p8 lab=EN_B}
+C {devices/ipin.sym} -200 -240 0 0 {name=p9 lab=FC}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 W=6 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=IREF}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}
@@ -66,45 +67,67 @@ C {devices/lab_pin.sym} 620 220 0 0 {name=l34 lab=VBCS}
 C {devices/lab_pin.sym} 660 250 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 660 220 0 1 {name=l36 lab=VSS}
 T {one finger of M2} 580 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 960 220 0 0 {name=RCAS W=0.69 L=19.5 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 960 190 0 0 {name=l37 lab=ICAS}
-C {devices/lab_pin.sym} 960 250 0 0 {name=l38 lab=NCAS}
-C {devices/lab_pin.sym} 940 220 0 0 {name=l39 lab=VSS}
-T {9.5 kohm, VCAS near 1.15 V at every corner} 900 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 220 0 0 {name=MNC W=6 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 190 0 1 {name=l40 lab=NCAS}
-C {devices/lab_pin.sym} 1260 220 0 0 {name=l41 lab=NCAS}
-C {devices/lab_pin.sym} 1300 250 0 1 {name=l42 lab=VSS}
-C {devices/lab_pin.sym} 1300 220 0 1 {name=l43 lab=VSS}
-T {as the IREF diode} 1220 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 220 0 0 {name=CCAS W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 190 0 0 {name=l44 lab=ICAS}
-C {devices/lab_pin.sym} 1600 250 0 0 {name=l45 lab=VSS}
-T {1.8 pF, settles in 20 ns} 1540 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MPDC W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 410 0 1 {name=l46 lab=ICAS}
-C {devices/lab_pin.sym} -20 440 0 0 {name=l47 lab=EN_B}
-C {devices/lab_pin.sym} 20 470 0 1 {name=l48 lab=VSS}
-C {devices/lab_pin.sym} 20 440 0 1 {name=l49 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 320 440 0 0 {name=MPDN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 410 0 1 {name=l50 lab=IREF}
-C {devices/lab_pin.sym} 300 440 0 0 {name=l51 lab=EN_B}
-C {devices/lab_pin.sym} 340 470 0 1 {name=l52 lab=VSS}
-C {devices/lab_pin.sym} 340 440 0 1 {name=l53 lab=VSS}
-T {power-down pull-downs} 260 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 440 0 0 {name=MPDP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 410 0 1 {name=l54 lab=VDD}
-C {devices/lab_pin.sym} 620 440 0 0 {name=l55 lab=EN}
-C {devices/lab_pin.sym} 660 470 0 1 {name=l56 lab=VP}
-C {devices/lab_pin.sym} 660 440 0 1 {name=l57 lab=VDD}
-T {power-down pull-up} 580 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 440 0 0 {name=MPDG W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 410 0 1 {name=l58 lab=VBCG}
-C {devices/lab_pin.sym} 940 440 0 0 {name=l59 lab=EN_B}
-C {devices/lab_pin.sym} 980 470 0 1 {name=l60 lab=VSS}
-C {devices/lab_pin.sym} 980 440 0 1 {name=l61 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 440 0 0 {name=MPDS W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 410 0 1 {name=l62 lab=VBCS}
+C {sky130_fd_pr/pfet_01v8.sym} 960 220 0 0 {name=MP2F W=82.5 L=1 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 190 0 1 {name=l37 lab=VDD}
+C {devices/lab_pin.sym} 940 220 0 0 {name=l38 lab=VP}
+C {devices/lab_pin.sym} 980 250 0 1 {name=l39 lab=NF2}
+C {devices/lab_pin.sym} 980 220 0 1 {name=l40 lab=VDD}
+T {five times MP2 while FC is high} 900 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 220 0 0 {name=MSF2 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 190 0 1 {name=l41 lab=NF2}
+C {devices/lab_pin.sym} 1260 220 0 0 {name=l42 lab=FC}
+C {devices/lab_pin.sym} 1300 250 0 1 {name=l43 lab=VBCS}
+C {devices/lab_pin.sym} 1300 220 0 1 {name=l44 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 220 0 0 {name=MR2F W=50 L=0.15 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 190 0 1 {name=l45 lab=NR2}
+C {devices/lab_pin.sym} 1580 220 0 0 {name=l46 lab=VBCS}
+C {devices/lab_pin.sym} 1620 250 0 1 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 1620 220 0 1 {name=l48 lab=VSS}
+T {five times MR2, so VBCS holds its level} 1540 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MSR2 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 410 0 1 {name=l49 lab=VBCS}
+C {devices/lab_pin.sym} -20 440 0 0 {name=l50 lab=FC}
+C {devices/lab_pin.sym} 20 470 0 1 {name=l51 lab=NR2}
+C {devices/lab_pin.sym} 20 440 0 1 {name=l52 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 320 440 0 0 {name=RCAS W=0.69 L=19.5 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 320 410 0 0 {name=l53 lab=ICAS}
+C {devices/lab_pin.sym} 320 470 0 0 {name=l54 lab=NCAS}
+C {devices/lab_pin.sym} 300 440 0 0 {name=l55 lab=VSS}
+T {9.5 kohm, VCAS near 1.15 V at every corner} 260 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 440 0 0 {name=MNC W=6 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 410 0 1 {name=l56 lab=NCAS}
+C {devices/lab_pin.sym} 620 440 0 0 {name=l57 lab=NCAS}
+C {devices/lab_pin.sym} 660 470 0 1 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 660 440 0 1 {name=l59 lab=VSS}
+T {as the IREF diode} 580 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 440 0 0 {name=CCAS W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 410 0 0 {name=l60 lab=ICAS}
+C {devices/lab_pin.sym} 960 470 0 0 {name=l61 lab=VSS}
+T {1.8 pF, settles in 20 ns} 900 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 440 0 0 {name=MPDC W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 410 0 1 {name=l62 lab=ICAS}
 C {devices/lab_pin.sym} 1260 440 0 0 {name=l63 lab=EN_B}
 C {devices/lab_pin.sym} 1300 470 0 1 {name=l64 lab=VSS}
 C {devices/lab_pin.sym} 1300 440 0 1 {name=l65 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 440 0 0 {name=MPDN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 410 0 1 {name=l66 lab=IREF}
+C {devices/lab_pin.sym} 1580 440 0 0 {name=l67 lab=EN_B}
+C {devices/lab_pin.sym} 1620 470 0 1 {name=l68 lab=VSS}
+C {devices/lab_pin.sym} 1620 440 0 1 {name=l69 lab=VSS}
+T {power-down pull-downs} 1540 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MPDP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l70 lab=VDD}
+C {devices/lab_pin.sym} -20 660 0 0 {name=l71 lab=EN}
+C {devices/lab_pin.sym} 20 690 0 1 {name=l72 lab=VP}
+C {devices/lab_pin.sym} 20 660 0 1 {name=l73 lab=VDD}
+T {power-down pull-up} -60 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 660 0 0 {name=MPDG W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 630 0 1 {name=l74 lab=VBCG}
+C {devices/lab_pin.sym} 300 660 0 0 {name=l75 lab=EN_B}
+C {devices/lab_pin.sym} 340 690 0 1 {name=l76 lab=VSS}
+C {devices/lab_pin.sym} 340 660 0 1 {name=l77 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 640 660 0 0 {name=MPDS W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 630 0 1 {name=l78 lab=VBCS}
+C {devices/lab_pin.sym} 620 660 0 0 {name=l79 lab=EN_B}
+C {devices/lab_pin.sym} 660 690 0 1 {name=l80 lab=VSS}
+C {devices/lab_pin.sym} 660 660 0 1 {name=l81 lab=VSS}

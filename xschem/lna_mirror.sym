@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 80 {}
-T {@symname} -60 85 0 0 0.25 0.25 {}
+B 4 -80 -20 80 100 {}
+T {@symname} -60 105 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.25 0.25 {}
 L 7 -80 0 -100 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
@@ -34,3 +34,6 @@ T {EN} -75 34 0 0 0.15 0.15 {}
 L 7 -80 60 -100 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=EN_B dir=in}
 T {EN_B} -75 54 0 0 0.15 0.15 {}
+L 7 -80 80 -100 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=FC dir=in}
+T {FC} -75 74 0 0 0.15 0.15 {}
