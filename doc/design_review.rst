@@ -19,7 +19,7 @@ Rows 12 to 14 are the later cases.
      - NF had no output-load term. At a gain of 4 the loads add 8 RD'/(G^2 Rs), 2.4 with 600 ohm
        loads, so NF was above 5 dB before any transistor noise.
      - high
-     - RD is 60 ohm and RD' 57 ohm, fed by about 120 mS of stage-1 transconductance. The mixer
+     - RD is 55 ohm and RD' 52 ohm, fed by about 130 mS of stage-1 transconductance. The mixer
        resistor is noiseless.
      - rows nf_max and nf_mismatch (trim bench), noise bench
    * - 2
@@ -94,7 +94,7 @@ Rows 12 to 14 are the later cases.
      - A choke modelled as 20 ohm in series puts its RF loss in the DC path of M1, 33 mV of
        source bias that a real 1 ohm winding does not have.
      - medium
-     - The loss is 1715 ohm across the choke with 1 ohm in series. The headroom bench runs a
+     - The loss is 1552 ohm across the 38 nH choke with 1 ohm in series. The headroom bench runs a
        2 ohm winding.
      - headroom bench
    * - 14

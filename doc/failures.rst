@@ -30,3 +30,35 @@ Trim search blind to ngspice errors
    ngspice writes control-block errors to standard error, which the first trim command did not
    read, and an expression inside echo is not evaluated. The command now reads both streams and
    evaluates every figure into a vector first.
+
+Gain followed the supply
+   M1 and M2 at 0.15 um raise their current by about 7.5% for each 0.1 V of drain voltage, and
+   their drains follow VDD, so the gain moved by +-0.6 dB over the supply range and the trimmed
+   gain fell to 10.8 dB at ss_cold. M1 got a cascode on VCAS, a line set by a second bias output
+   and held apart from VDD, the pfet mirrors went to 1 um, and the nfet that feeds the pfet diode
+   got a cascode. A cascode on M2 was tried and taken out again (next entry).
+
+Cascode on M2 cost noise
+   The cascode on M2 halved its supply sensitivity but raised NF at code 8 from 4.07 to 4.37 dB at
+   tt, because the noise and the capacitance at its source node reach Y near 1 GHz. M2 has no
+   cascode.
+
+Trimmed gain low at ss_cold
+   Slow silicon loses about 1 dB from 27 C and 1.8 V to -40 C and 1.62 V, while fast silicon
+   loses almost nothing, so a trim to 12.0 dB at 27 C left 10.8 dB at ss_cold. The production
+   trim aims at 12.3 dB, which centres the drift of the three process corners in the window.
+
+NF above its limit at ff_hot
+   With CIN2 at 5 pF the gate of M2 saw only about half of the input, because the Miller part of
+   its capacitance is as large as CIN2, and with CX2 at 20 pF the source of M3 did not follow Y
+   below 0.5 GHz. NF reached 4.67 dB at 0.4 GHz at ff_hot. CIN2 went to 10 pF and CX2 to 40 pF,
+   which gave 4.21 dB. A CIN2 of 20 pF gave less noise still, but pulled S11 at 1 GHz to -8.6 dB
+   at ss_cold, so 10 pF was kept. RD went from 63 to 55 ohm and the choke from 42 to 38 nH with
+   these changes.
+
+Wake-up not settled at ss_cold
+   The larger CIN2 made the M2 gate line slew-limited by the 41 uA of its replica, and the 20 kohm
+   filters left a 200 ns tail after the fast-charge window, so the supply current was still 7%
+   low at 1.5 us. During FC the replica now runs five times its current with five times its
+   width, which keeps its level, and both gate filters went to 5 kohm. The current then settles
+   within 0.2% by 1 us.

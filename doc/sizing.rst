@@ -69,10 +69,13 @@ M2 has no cascode. A cascode on M2 held its current to half the supply sensitivi
 0.3 dB of NF at 1 GHz. The M2 replica sits at VGS while M2 sits near 1.1 V, and the pfet that feeds
 the replica is sized for that drain bias at tt.
 
+The gate filters of M1 and M2 are 5 kohm. With CG1 and CIN2 at 10 pF they settle in 50 ns after
+the fast-charge window, and their noise is shunted by the same capacitors.
+
 Output load
 -----------
 
 At a fixed gain G the output resistors add F - 1 = 8 RD' / (G^2 Rs), so RD' wants to be small and
-the stage-1 transconductance large. RD is 60 ohm, so RD' is 57 ohm with half of the 2 kohm mixer
+the stage-1 transconductance large. RD is 55 ohm, so RD' is 52 ohm with half of the 2 kohm mixer
 resistance. Unequal RD3 and RD4 were tried and rejected, because the noise of M3 and M4 reaches the
 outputs partly as common mode only while the two loads are equal.
