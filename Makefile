@@ -1,7 +1,7 @@
 XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic sim check clean
+.PHONY: all netlists logic sim check records clean
 
 all: netlists logic
 
@@ -35,6 +35,11 @@ SIM_BENCHES := wakeup supply noise sp startup trim headroom
 
 sim: all
 	@for bench in $(SIM_BENCHES); do signoff sim signoff/dunwakelna.toml $$bench --corner tt --samples 0 || exit 1; done
+
+# records too long for CI: codes 0 and 15 at the extreme corners, and the crossings of the ranges
+records: all
+	scripts/record.sh doc/records/trim_ends.txt "sp --corner ss_cold,ff_hot --at code=0,15" "noise --corner ss_cold,ff_hot --at code=0,15"
+	scripts/record.sh doc/records/crossings.txt "startup --corner ss_cold,ff_hot --at vdd=1.62,1.98" "startup --corner ss_cold --at temp=85" "startup --corner ff_hot --at temp=-40" "sp --corner ss_cold,ff_hot --at vdd=1.62,1.98" "sp --corner ss_cold --at temp=85" "sp --corner ff_hot --at temp=-40" "trim --corner ss_cold,ff_hot --at vdd=1.62,1.98" "trim --corner ss_cold --at temp=85" "trim --corner ff_hot --at temp=-40" "supply --corner ff_hot --at vdd=1.62"
 
 check: all
 	python3 -m pytest -q tests

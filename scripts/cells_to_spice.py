@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Turn the Yosys JSON gate netlist of lna_ctrl into a SPICE subcircuit of sky130_fd_sc_hd cells.
 
-Usage: cells_to_spice.py [--kit KIT.spice] [--top lna_ctrl] NETLIST.json OUT.spice
-
-Each cell becomes one X line whose pins follow the kit's own .subckt line (read from KIT.spice,
-default $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice); VPWR and VPB go
-to VDD, VGND and VNB to VSS.  The kit cells' definitions are not copied: the deck supplies them.
-Any cell, pin, net or line that cannot be mapped stops the script with a message and exit 1.
-"""
 import argparse
 import json
 import os
@@ -20,8 +12,8 @@ PORTS = ["VDD", "VSS", "PD", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "FC_DONE",
 POWER = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 
 
-def die(msg):
-    sys.exit(f"cells_to_spice.py: error: {msg}")
+def die(message):
+    sys.exit(f"cells_to_spice.py: error: {message}")
 
 
 def read_kit(path):
@@ -29,8 +21,8 @@ def read_kit(path):
     try:
         with open(path) as f:
             raw = f.read().splitlines()
-    except OSError as e:
-        die(f"cannot read kit SPICE {path}: {e.strerror}")
+    except OSError as error:
+        die(f"cannot read kit SPICE {path}: {error.strerror}")
     lines = []
     for n, line in enumerate(raw, 1):
         if line.startswith("+"):
@@ -41,15 +33,15 @@ def read_kit(path):
             lines.append((n, line))
     kit = {}
     for n, line in lines:
-        tok = line.split()
-        if not tok or tok[0].lower() != ".subckt":
+        words = line.split()
+        if not words or words[0].lower() != ".subckt":
             continue
-        if len(tok) < 3:
+        if len(words) < 3:
             die(f"{path}:{n}: cannot parse .subckt line: {line.strip()}")
-        pins = [t for t in tok[2:] if "=" not in t]
-        if tok[1] in kit and kit[tok[1]] != pins:
-            die(f"{path}:{n}: {tok[1]} defined twice with different pins")
-        kit[tok[1]] = pins
+        pins = [t for t in words[2:] if "=" not in t]
+        if words[1] in kit and kit[words[1]] != pins:
+            die(f"{path}:{n}: {words[1]} defined twice with different pins")
+        kit[words[1]] = pins
     if not kit:
         die(f"no .subckt found in kit SPICE {path}")
     return kit
@@ -64,8 +56,8 @@ def port_names(ports):
             die(f"port {name}: unsupported direction or bits {p.get('direction')!r}")
         offset = p.get("offset", 0)
         for i, bit in enumerate(bits):
-            idx = offset + (len(bits) - 1 - i if p.get("upto") else i)
-            spice = name.upper() + (str(idx) if len(bits) > 1 else "")
+            index = offset + (len(bits) - 1 - i if p.get("upto") else i)
+            spice = name.upper() + (str(index) if len(bits) > 1 else "")
             if not isinstance(bit, int):
                 die(f"port {name}: bit {i} is the constant {bit!r}, not a net")
             if bit in names:
@@ -75,14 +67,14 @@ def port_names(ports):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("netlist", help="Yosys write_json netlist")
-    ap.add_argument("out", help="SPICE file to write")
-    ap.add_argument("--top", default="lna_ctrl")
-    ap.add_argument("--kit", help="kit cells' SPICE (default under $PDK_ROOT)")
-    a = ap.parse_args()
+    parser = argparse.ArgumentParser(description="Yosys JSON gate netlist of lna_ctrl to a SPICE subcircuit of kit cells")
+    parser.add_argument("netlist", help="Yosys write_json netlist")
+    parser.add_argument("out", help="SPICE file to write")
+    parser.add_argument("--top", default="lna_ctrl")
+    parser.add_argument("--kit", help="kit cells' SPICE (default under $PDK_ROOT)")
+    args = parser.parse_args()
 
-    kit_path = a.kit
+    kit_path = args.kit
     if not kit_path:
         if not os.environ.get("PDK_ROOT"):
             die("PDK_ROOT is not set and --kit is not given")
@@ -90,32 +82,32 @@ def main():
     kit = read_kit(kit_path)
 
     try:
-        with open(a.netlist) as f:
+        with open(args.netlist) as f:
             design = json.load(f)
-    except OSError as e:
-        die(f"cannot read netlist {a.netlist}: {e.strerror}")
-    except json.JSONDecodeError as e:
-        die(f"{a.netlist}: not a JSON netlist: {e}")
-    mod = design.get("modules", {}).get(a.top)
-    if not isinstance(mod, dict):
-        die(f"{a.netlist}: no module {a.top}")
+    except OSError as error:
+        die(f"cannot read netlist {args.netlist}: {error.strerror}")
+    except json.JSONDecodeError as error:
+        die(f"{args.netlist}: not a JSON netlist: {error}")
+    module = design.get("modules", {}).get(args.top)
+    if not isinstance(module, dict):
+        die(f"{args.netlist}: no module {args.top}")
 
-    ports = port_names(mod.get("ports", {}))
+    ports = port_names(module.get("ports", {}))
     have = {n for n, _ in ports.values()}
     if have != set(PORTS) - {"VDD", "VSS"}:
-        die(f"{a.top} ports {sorted(have)} differ from the subcircuit interface {PORTS[2:]}")
+        die(f"{args.top} ports {sorted(have)} differ from the subcircuit interface {PORTS[2:]}")
 
     # Internal nets keep their Yosys names where unique (SPICE is case-blind), else n_<bit>.
     nets = {bit: n for bit, (n, _) in ports.items()}
     used = {n.lower() for n in PORTS}
-    for name, nn in sorted(mod.get("netnames", {}).items()):
-        for i, bit in enumerate(nn.get("bits", [])):
-            if not isinstance(bit, int) or bit in nets or nn.get("hide_name"):
+    for name, netname in sorted(module.get("netnames", {}).items()):
+        for i, bit in enumerate(netname.get("bits", [])):
+            if not isinstance(bit, int) or bit in nets or netname.get("hide_name"):
                 continue
-            cand = re.sub(r"\W", "_", name) + (f"_{i}" if len(nn["bits"]) > 1 else "")
-            if cand.lower() not in used:
-                nets[bit] = cand
-                used.add(cand.lower())
+            candidate = re.sub(r"\W", "_", name) + (f"_{i}" if len(netname["bits"]) > 1 else "")
+            if candidate.lower() not in used:
+                nets[bit] = candidate
+                used.add(candidate.lower())
 
     def net(bit):
         if bit not in nets:
@@ -127,42 +119,42 @@ def main():
     loads = set()
     lines = []
     natural = lambda s: [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", s)]
-    for cname in sorted(mod.get("cells", {}), key=natural):
-        cell = mod["cells"][cname]
-        ctype = cell.get("type", "")
-        if ctype not in kit:
-            die(f"cell {cname}: type {ctype!r} not found in {kit_path}")
+    for cell_name in sorted(module.get("cells", {}), key=natural):
+        cell = module["cells"][cell_name]
+        cell_type = cell.get("type", "")
+        if cell_type not in kit:
+            die(f"cell {cell_name}: type {cell_type!r} not found in {kit_path}")
         if cell.get("parameters"):
-            die(f"cell {cname} ({ctype}) has parameters {cell['parameters']}; expected a plain kit cell")
-        conns, dirs = cell.get("connections", {}), cell.get("port_directions", {})
-        extra = set(conns) - set(kit[ctype])
+            die(f"cell {cell_name} ({cell_type}) has parameters {cell['parameters']}; expected a plain kit cell")
+        connections, directions = cell.get("connections", {}), cell.get("port_directions", {})
+        extra = set(connections) - set(kit[cell_type])
         if extra:
-            die(f"cell {cname} ({ctype}): pins {sorted(extra)} are not in the kit subcircuit")
+            die(f"cell {cell_name} ({cell_type}): pins {sorted(extra)} are not in the kit subcircuit")
         pins = []
-        for pin in kit[ctype]:
+        for pin in kit[cell_type]:
             if pin in POWER:
-                if pin in conns:
-                    die(f"cell {cname} ({ctype}): power pin {pin} is wired in the netlist; expected implicit")
+                if pin in connections:
+                    die(f"cell {cell_name} ({cell_type}): power pin {pin} is wired in the netlist; expected implicit")
                 pins.append(POWER[pin])
                 continue
-            bits = conns.get(pin)
+            bits = connections.get(pin)
             if bits is None:
-                die(f"cell {cname} ({ctype}): pin {pin} is not connected")
+                die(f"cell {cell_name} ({cell_type}): pin {pin} is not connected")
             if len(bits) != 1 or not isinstance(bits[0], int):
-                die(f"cell {cname} ({ctype}): pin {pin} connects to {bits}; constants need hilomap")
+                die(f"cell {cell_name} ({cell_type}): pin {pin} connects to {bits}; constants need hilomap")
             bit = bits[0]
-            if dirs.get(pin) == "output":
+            if directions.get(pin) == "output":
                 if bit in drivers:
-                    die(f"net {net(bit)} driven by both {drivers[bit]} and cell {cname}")
-                drivers[bit] = f"cell {cname}"
-            elif dirs.get(pin) == "input":
+                    die(f"net {net(bit)} driven by both {drivers[bit]} and cell {cell_name}")
+                drivers[bit] = f"cell {cell_name}"
+            elif directions.get(pin) == "input":
                 loads.add(bit)
             else:
-                die(f"cell {cname} ({ctype}): pin {pin} has no direction {dirs.get(pin)!r}")
+                die(f"cell {cell_name} ({cell_type}): pin {pin} has no direction {directions.get(pin)!r}")
             pins.append(net(bit))
-        lines.append(f"X{re.sub(r'[^A-Za-z0-9_]', '_', cname)} {' '.join(pins)} {ctype}")
+        lines.append(f"X{re.sub(r'[^A-Za-z0-9_]', '_', cell_name)} {' '.join(pins)} {cell_type}")
     if not lines:
-        die(f"{a.top} has no cells")
+        die(f"{args.top} has no cells")
     outputs = {bit for bit, (_, d) in ports.items() if d == "output"}
     for bit in sorted((loads | outputs) - set(drivers)):
         die(f"net {net(bit)} has no driver (missing input)")
@@ -170,17 +162,17 @@ def main():
     pdk = os.environ.get("PDK_ROOT")
     kit_shown = "$PDK_ROOT" + kit_path[len(pdk):] if pdk and kit_path.startswith(pdk) else kit_path
     text = "\n".join([
-        f"* Generated by scripts/cells_to_spice.py from {a.netlist}; do not edit.",
-        f"* {a.top} as {len(lines)} sky130_fd_sc_hd cells, pin order from {kit_shown}.",
+        f"* Generated by scripts/cells_to_spice.py from {args.netlist}; do not edit.",
+        f"* {args.top} as {len(lines)} sky130_fd_sc_hd cells, pin order from {kit_shown}.",
         "* The deck must include the kit cells' SPICE; it is not copied here.",
-        f".subckt {a.top} {' '.join(PORTS)}",
+        f".subckt {args.top} {' '.join(PORTS)}",
         *lines,
-        f".ends {a.top}",
+        f".ends {args.top}",
         ""])
-    tmp = a.out + ".tmp"
+    tmp = args.out + ".tmp"
     with open(tmp, "w") as f:
         f.write(text)
-    os.replace(tmp, a.out)
+    os.replace(tmp, args.out)
 
 
 if __name__ == "__main__":

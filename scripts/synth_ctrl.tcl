@@ -1,5 +1,3 @@
-# Synthesise rtl/lna_ctrl.sv onto sky130_fd_sc_hd (typical Liberty) into build/logic/lna_ctrl.{v,json}.
-# Run from the repository root: TMPDIR=/tmp yosys -c scripts/synth_ctrl.tcl
 yosys -import
 
 if {[info exists ::env(PDK_ROOT)]} { set pdk $::env(PDK_ROOT) } else { set pdk /opt/pdk }
