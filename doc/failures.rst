@@ -62,3 +62,9 @@ Wake-up not settled at ss_cold
    low at 1.5 us. During FC the replica now runs five times its current with five times its
    width, which keeps its level, and both gate filters went to 5 kohm. The current then settles
    within 0.2% by 1 us.
+
+NF above its limit at fast, hot and low supply
+   At ff, 85 C and 1.62 V the NF reaches 4.59 dB, because M2 loses about 10% of its current when
+   its drain follows the supply down, and the trimmed gain falls to 11.6 dB. A larger CIN2 and a
+   larger tail base each gave 4.55 dB at a cost elsewhere. Not fixed yet; the row
+   nf_low_supply_hot stands in the pending list.
