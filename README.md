@@ -48,9 +48,12 @@ NF are judged at the code that the production trim picks for each corner.
 | NF at code 8 without CX1 and CX2 | reported | 9.30 | 9.13 | 9.25 |
 
 The fixed-seed mismatch run of 30 samples at tt, each trimmed, gives NF of 3.94 to 4.16 dB and
-gain of at least 11.34 dB over 0.3 to 1.0 GHz. The row model_agreement, the logic rows and the
-stretch rows for NF (3.5 dB), power (10 mW) and IIP3 are not met or not built yet, and stand in
-`signoff/pending` with their reasons.
+gain of at least 11.34 dB over 0.3 to 1.0 GHz. With fast devices at 85 C and 1.62 V, a crossing
+that the corners leave out, the gain at code 15 is 11.4 dB (row headroom_gain) and the trimmed NF
+is 4.59 dB, above its limit (row nf_low_supply_hot). The row model_agreement, the logic rows and
+the stretch rows for NF (3.5 dB), power (10 mW) and IIP3 are not met or not built yet. All of
+these stand in `signoff/pending` with their reasons. `make records` reruns the trim ends and the
+crossings outside CI into `doc/records/`.
 
 ## Sign-off
 
@@ -60,17 +63,19 @@ stand in `signoff/pending` the verdict is at best `SIGNOFF OPEN`.
 
 ## Use
 
-Two commands do all the set-up and work. Each builds the netlists first.
+Two commands do all the set-up and work, `make sim` and `make check`. Each builds the netlists
+first.
 
 | Command | What it does |
 |---|---|
 | `make sim` | the whole LNA on transistors at tt, every bench, printing its figures |
 | `make check` | the tests of the measurement code (`python3 -m pytest -q tests`) |
+| `make records` | the runs kept outside CI (trim ends, crossings), written to `doc/records/` |
 
 `make all` netlists the xschem leaves into `build/xschem/` and synthesises `lna_ctrl` with Yosys
 onto sky130_fd_sc_hd, then converts the gate netlist into `build/logic/lna_ctrl.spice`. CI
 (`.ci/run`) installs the Python packages in `requirements.txt`, builds, runs `make check` and then
-`signoff run` on each configuration in `signoff/`. It took CI_TIME on 8 cores.
+`signoff run` on each configuration in `signoff/`. The whole of `.ci/run` took 87 s of wall time on 8 cores.
 
 The tools are ngspice 45, xschem, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and
 Python 3 with numpy, scikit-rf and pytest.
