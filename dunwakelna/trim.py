@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -9,6 +10,8 @@ from dunwakelna.noise import max_noise_figure
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+# Slow silicon loses about 1 dB from 27 C and 1.8 V to -40 C and 1.62 V, while fast silicon
+# hardly moves, so the target sits 0.3 dB above 12 dB to centre the three process corners.
 TARGET_DB = 12.3
 MID_BAND = 0.65e9
 CODES = range(16)
@@ -91,9 +94,24 @@ def values(text, tag):
     found = {}
     for line in text.splitlines():
         words = line.split()
-        if len(words) == 3 and words[0] == tag:
+        if not words or words[0] != tag:
+            continue
+        if len(words) != 3:
+            raise MeasurementError(f"cannot read the line {line.strip()!r}")
+        try:
             found[words[1]] = float(words[2])
+        except ValueError:
+            raise MeasurementError(f"cannot read the line {line.strip()!r}") from None
     return found
+
+
+def pick_code(gains, target=TARGET_DB):
+    """The code whose gain lies nearest the target; of two as near, the lower code."""
+    if sorted(gains) != list(CODES):
+        raise MeasurementError(f"the trim search measured codes {sorted(gains)}, not 0 to 15")
+    if not all(math.isfinite(gain) for gain in gains.values()):
+        raise MeasurementError("the trim search gave a gain that is not a number")
+    return min(CODES, key=lambda step: (abs(gains[step] - target), step))
 
 
 def main():
@@ -101,14 +119,12 @@ def main():
 
     search = values(simulate(folder, "search", SEARCH.format(codes=" ".join(map(str, CODES)), mid_band=MID_BAND)), "search")
     gains = {int(code): gain for code, gain in search.items()}
-    if sorted(gains) != list(CODES):
-        raise MeasurementError(f"the trim search measured codes {sorted(gains)}, not 0 to 15")
-    code = min(CODES, key=lambda step: (abs(gains[step] - TARGET_DB), step))
+    code = pick_code(gains)
 
     check = values(simulate(folder, "check", CHECK.format(code=code, mid_band=MID_BAND)), "check")
-    missing = {"gain_min", "gain_mid", "gain_untrimmed"} - set(check)
+    missing = {"gain_min", "gain_mid", "gain_untrimmed"} - {name for name, value in check.items() if math.isfinite(value)}
     if missing:
-        raise MeasurementError(f"the corner run printed no {', '.join(sorted(missing))}")
+        raise MeasurementError(f"the corner run printed no number for {', '.join(sorted(missing))}")
     nf = max_noise_figure(folder / "noise.dat", float(os.environ["SIGNOFF_TEMP"]), 50.0, 0.4e9, 1.0e9)
 
     for step in CODES:
