@@ -75,7 +75,7 @@ first.
 `make all` netlists the xschem leaves into `build/xschem/` and synthesises `lna_ctrl` with Yosys
 onto sky130_fd_sc_hd, then converts the gate netlist into `build/logic/lna_ctrl.spice`. CI
 (`.ci/run`) installs the Python packages in `requirements.txt`, builds, runs `make check` and then
-`signoff run` on each configuration in `signoff/`. The whole of `.ci/run` took 87 s of wall time on 8 cores.
+`signoff run` on each configuration in `signoff/`. The whole of `.ci/run` took 106 s of wall time on 8 cores.
 
 The tools are ngspice 45, xschem, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and
 Python 3 with numpy, scikit-rf and pytest.
