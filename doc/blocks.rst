@@ -1,0 +1,52 @@
+Blocks and ports
+================
+
+Each leaf is one xschem schematic under ``xschem/``. ``lna_core`` and the top cell ``dunwakelna``
+are SPICE netlists above them, and ``lna_ctrl`` is synthesised from ``rtl/lna_ctrl.sv``. The ports
+differ from the plan where the design needed it: the mirror has no separate tail gate line (the
+IREF diode is that line, VNT of the trim DAC), the combiner gates are biased inside lna_comb, and
+the cascode line VCAS comes from a second bias output ICAS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 44 42
+
+   * - Block
+     - Contents
+     - Ports, in order
+   * - lna_cg
+     - M1 common gate with its cascode MC1, RL1, gate filter RF1 with bypass CG1, power-down
+       pull-down, fast-charge switch across RF1
+     - VDD VSS RFIN X VBCG VCAS EN_B FC
+   * - lna_cs
+     - CIN2, RB2, M2 common source, RL2, power-down pull-down, fast-charge switch across RB2
+     - VDD VSS RFIN Y VBCS EN_B FC
+   * - lna_comb
+     - M3, M4, gate couplings CC3 and CC4 with RG3 and RG4 to VDD, RS3, RS4, CX1, CX2, tail
+       bypasses CT3 and CT4, RD3, RD4
+     - VDD VSS X Y OUTP OUTN T3 T4
+   * - lna_trim
+     - per tail, seven base units switched by EN and binary units switched by TR0 to TR3
+     - VSS T3 T4 VNT EN TR0 TR1 TR2 TR3
+   * - lna_mirror
+     - IREF diode (tail gate line), pfet mirror, replicas of M1 and M2, VCAS from ICAS, fast-charge
+       boost of the M2 replica, power-down pulls
+     - VDD VSS IREF ICAS VBCG VBCS EN EN_B FC
+   * - lna_bias
+     - beta multiplier on res_high_po with cascoded pfet mirror, level-sensitive start-up,
+       bias-valid sense, fast-charge one-shot
+     - VDD VSS IREF ICAS EN EN_B FC_DONE
+   * - lna_ctrl
+     - en = !pd, en_b = pd, tr = trim & en, fc = en & !fc_done, on sky130_fd_sc_hd cells
+     - VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 FC_DONE EN EN_B TR0 TR1 TR2 TR3 FC
+   * - lna_core
+     - lna_cg, lna_cs, lna_comb, lna_trim, lna_mirror and the estimated wire loads
+     - VDD VSS RFIN OUTP OUTN IREF ICAS EN EN_B FC TR0 TR1 TR2 TR3
+   * - dunwakelna
+     - lna_core, lna_bias, lna_ctrl
+     - VDD VSS RFIN OUTP OUTN PD TRIM0 TRIM1 TRIM2 TRIM3
+
+With EN low every path from VDD to VSS is cut: the bias core and its outputs are railed off, the
+gate lines of M1, M2, the replicas, the tails and VCAS are pulled to VSS, and the M3 and M4 gates
+sit at VDD with their tails off. The supply current with PD high is 0.11 uA at ff_hot (supply
+bench, in the README's run).

@@ -91,5 +91,5 @@ Python 3 with numpy, scikit-rf and pytest.
 | `dunwakelna/` | measurement code (NF, S-parameters, wake-up) and the trim search |
 | `scripts/` | synthesis of lna_ctrl and its conversion to SPICE |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | sizing note, design review table, design failures |
+| `doc/` | blocks and ports, sizing note, design review table, design failures, records kept outside CI |
 | `tests/` | tests of the measurement code, with the decks they run in `tests/cases/` |
