@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with its cause and its fix.
+Each failure met while building the first cut, with its cause and its fix. The figures here are
+from ``signoff sim signoff/dunwakelna.toml BENCH --corner CORNER`` runs on the schematic, made
+while each fix was found; the README's figures are from the CI run of the final design.
 
 Core drew no current
    The mirror had IREF and the tail gate line VNT as two ports, and the reference diode sat on
@@ -25,6 +27,11 @@ S-parameter sweep short of 6 GHz
    A dec sweep ends at the last point at or below its stop, 5.96 GHz for 40 points a decade, so
    the K band of 10 MHz to 6 GHz lay outside the data and the extraction refused it. The sweep
    stops at 6.5 GHz.
+
+Leaf netlist refused after a new port
+   Adding ICAS to lna_bias as an iopin in the schematic but as an output in its symbol made xschem
+   exit 10 with a netlist written and no message, which make took for a failure. The pin
+   directions now agree.
 
 Trim search blind to ngspice errors
    ngspice writes control-block errors to standard error, which the first trim command did not

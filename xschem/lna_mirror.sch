@@ -131,3 +131,8 @@ C {devices/lab_pin.sym} 660 630 0 1 {name=l78 lab=VBCS}
 C {devices/lab_pin.sym} 620 660 0 0 {name=l79 lab=EN_B}
 C {devices/lab_pin.sym} 660 690 0 1 {name=l80 lab=VSS}
 C {devices/lab_pin.sym} 660 660 0 1 {name=l81 lab=VSS}
+T {switches MP2F in while FC is high} 1220 270 0 0 0.2 0.2 {}
+T {switches MR2F in while FC is high} -60 490 0 0 0.2 0.2 {}
+T {power-down pull-down of VCAS} 1220 490 0 0 0.2 0.2 {}
+T {power-down pull-down} 260 710 0 0 0.2 0.2 {}
+T {power-down pull-down} 580 710 0 0 0.2 0.2 {}

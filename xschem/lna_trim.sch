@@ -118,3 +118,18 @@ C {devices/lab_pin.sym} 300 660 0 0 {name=l78 lab=VNT}
 C {devices/lab_pin.sym} 340 690 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 340 660 0 1 {name=l80 lab=VSS}
 T {8 units of 13.3 uA} 260 710 0 0 0.2 0.2 {}
+T {bit 0 switch, as the base} 580 50 0 0 0.2 0.2 {}
+T {bit 0, one unit of 100 uA, L 0.5 as the IREF diode} 900 50 0 0 0.2 0.2 {}
+T {bit 1 switch} 1220 50 0 0 0.2 0.2 {}
+T {bit 1, two units} 1540 50 0 0 0.2 0.2 {}
+T {bit 2 switch} -60 270 0 0 0.2 0.2 {}
+T {bit 2, four units} 260 270 0 0 0.2 0.2 {}
+T {bit 3 switch} 580 270 0 0 0.2 0.2 {}
+T {T4 base switch, 1/7.5 of T3} 1220 270 0 0 0.2 0.2 {}
+T {bit 0 switch} -60 490 0 0 0.2 0.2 {}
+T {bit 0, one unit} 260 490 0 0 0.2 0.2 {}
+T {bit 1 switch} 580 490 0 0 0.2 0.2 {}
+T {bit 1, two units} 900 490 0 0 0.2 0.2 {}
+T {bit 2 switch} 1220 490 0 0 0.2 0.2 {}
+T {bit 2, four units} 1540 490 0 0 0.2 0.2 {}
+T {bit 3 switch} -60 710 0 0 0.2 0.2 {}
