@@ -3,7 +3,8 @@ Design failures
 
 Each failure met while building the first cut, with its cause and its fix. The figures here are
 from ``signoff sim signoff/dunwakelna.toml BENCH --corner CORNER`` runs on the schematic, made
-while each fix was found; the README's figures are from the CI run of the final design.
+while each fix was found, except the first two entries, which came from a scratch deck of
+lna_core fed by an ideal 40 uA reference; the README's figures are from the CI run of the final design.
 
 Core drew no current
    The mirror had IREF and the tail gate line VNT as two ports, and the reference diode sat on
