@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=VBN}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=VS}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l8 lab=VSS}
 T {four units of MN1, K = 4} 280 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 640 0 0 0 {name=R1 W=1.41 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 640 0 0 0 {name=R1 L=33 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -30 0 1 {name=l9 lab=VS}
 C {devices/lab_pin.sym} 640 30 0 1 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l11 lab=VSS}
@@ -199,32 +199,32 @@ C {devices/lab_pin.sym} 20 1530 0 1 {name=l102 lab=CHG}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l103 lab=VDD}
 T {a few kohm against 181
 kohm} -40 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 320 1500 0 0 {name=R2 W=0.69 L=63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 320 1500 0 0 {name=R2 L=63 mult=1 model=res_high_po_0p69 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1470 0 1 {name=l104 lab=CHG}
 C {devices/lab_pin.sym} 320 1530 0 1 {name=l105 lab=R2}
 C {devices/lab_pin.sym} 300 1500 0 0 {name=l106 lab=VSS}
 T {six of 30 kohm, 181 kohm} 280 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 640 1500 0 0 {name=R3 W=0.69 L=63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 640 1500 0 0 {name=R3 L=63 mult=1 model=res_high_po_0p69 spiceprefix=X}
 C {devices/lab_pin.sym} 640 1470 0 1 {name=l107 lab=R2}
 C {devices/lab_pin.sym} 640 1530 0 1 {name=l108 lab=R3}
 C {devices/lab_pin.sym} 620 1500 0 0 {name=l109 lab=VSS}
 T {30 kohm} 600 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 960 1500 0 0 {name=R4 W=0.69 L=63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 960 1500 0 0 {name=R4 L=63 mult=1 model=res_high_po_0p69 spiceprefix=X}
 C {devices/lab_pin.sym} 960 1470 0 1 {name=l110 lab=R3}
 C {devices/lab_pin.sym} 960 1530 0 1 {name=l111 lab=R4}
 C {devices/lab_pin.sym} 940 1500 0 0 {name=l112 lab=VSS}
 T {30 kohm} 920 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 1500 0 0 {name=R5 W=0.69 L=63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1280 1500 0 0 {name=R5 L=63 mult=1 model=res_high_po_0p69 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1470 0 1 {name=l113 lab=R4}
 C {devices/lab_pin.sym} 1280 1530 0 1 {name=l114 lab=R5}
 C {devices/lab_pin.sym} 1260 1500 0 0 {name=l115 lab=VSS}
 T {30 kohm} 1240 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1500 0 0 {name=R6 W=0.69 L=63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1600 1500 0 0 {name=R6 L=63 mult=1 model=res_high_po_0p69 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1470 0 1 {name=l116 lab=R5}
 C {devices/lab_pin.sym} 1600 1530 0 1 {name=l117 lab=R6}
 C {devices/lab_pin.sym} 1580 1500 0 0 {name=l118 lab=VSS}
 T {30 kohm} 1560 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1920 1500 0 0 {name=R7 W=0.69 L=63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1920 1500 0 0 {name=R7 L=63 mult=1 model=res_high_po_0p69 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 1470 0 1 {name=l119 lab=R6}
 C {devices/lab_pin.sym} 1920 1530 0 1 {name=l120 lab=RC}
 C {devices/lab_pin.sym} 1900 1500 0 0 {name=l121 lab=VSS}

@@ -32,26 +32,26 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 960 0 0 0 {name=CC4 W=30 L=25 MF=2 model=cap_m
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l11 lab=G4}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l12 lab=Y}
 T {3 pF gate coupling} 900 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 0 0 0 {name=RG3 W=0.69 L=20.6 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1280 0 0 0 {name=RG3 L=20.6 mult=1 model=res_high_po_0p69 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l14 lab=G3}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l15 lab=VSS}
 T {10 kohm, gate at VDD for tail headroom} 1220 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RG4 W=0.69 L=20.6 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1600 0 0 0 {name=RG4 L=20.6 mult=1 model=res_high_po_0p69 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l16 lab=VDD}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l17 lab=G4}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=VSS}
 T {10 kohm} 1540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=RS3A W=5.73 L=4.11 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 220 0 0 {name=RS3A L=4.11 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l19 lab=S3}
 C {devices/lab_pin.sym} 0 250 0 0 {name=l20 lab=T3}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l21 lab=VSS}
 T {two in parallel, RS3 150 ohm} -60 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 320 220 0 0 {name=RS3B W=5.73 L=4.11 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 320 220 0 0 {name=RS3B L=4.11 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 320 190 0 0 {name=l22 lab=S3}
 C {devices/lab_pin.sym} 320 250 0 0 {name=l23 lab=T3}
 C {devices/lab_pin.sym} 300 220 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 640 220 0 0 {name=RS4 W=5.73 L=10.4 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 640 220 0 0 {name=RS4 L=10.4 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 640 190 0 0 {name=l25 lab=S4}
 C {devices/lab_pin.sym} 640 250 0 0 {name=l26 lab=T4}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l27 lab=VSS}
@@ -72,29 +72,29 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 440 0 0 {name=CT4 W=30 L=33 MF=2 model=cap_m
 C {devices/lab_pin.sym} 0 410 0 0 {name=l34 lab=T4}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l35 lab=VSS}
 T {4 pF tail bypass} -60 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 320 440 0 0 {name=RD3A W=5.73 L=1.67 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 320 440 0 0 {name=RD3A L=1.67 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 320 410 0 0 {name=l36 lab=VDD}
 C {devices/lab_pin.sym} 320 470 0 0 {name=l37 lab=OUTN}
 C {devices/lab_pin.sym} 300 440 0 0 {name=l38 lab=VSS}
 T {three in parallel, RD 55 ohm} 260 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 640 440 0 0 {name=RD3B W=5.73 L=1.67 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 640 440 0 0 {name=RD3B L=1.67 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 640 410 0 0 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 640 470 0 0 {name=l40 lab=OUTN}
 C {devices/lab_pin.sym} 620 440 0 0 {name=l41 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 960 440 0 0 {name=RD3C W=5.73 L=1.67 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 960 440 0 0 {name=RD3C L=1.67 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 960 410 0 0 {name=l42 lab=VDD}
 C {devices/lab_pin.sym} 960 470 0 0 {name=l43 lab=OUTN}
 C {devices/lab_pin.sym} 940 440 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1280 440 0 0 {name=RD4A W=5.73 L=1.67 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1280 440 0 0 {name=RD4A L=1.67 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 410 0 0 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 1280 470 0 0 {name=l46 lab=OUTP}
 C {devices/lab_pin.sym} 1260 440 0 0 {name=l47 lab=VSS}
 T {three in parallel, RD 55 ohm} 1220 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 440 0 0 {name=RD4B W=5.73 L=1.67 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 440 0 0 {name=RD4B L=1.67 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 410 0 0 {name=l48 lab=VDD}
 C {devices/lab_pin.sym} 1600 470 0 0 {name=l49 lab=OUTP}
 C {devices/lab_pin.sym} 1580 440 0 0 {name=l50 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 660 0 0 {name=RD4C W=5.73 L=1.67 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 660 0 0 {name=RD4C L=1.67 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 0 690 0 0 {name=l52 lab=OUTP}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l53 lab=VSS}

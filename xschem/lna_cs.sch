@@ -17,20 +17,20 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=G2}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {6.4 mA, gm2 100 mS, gm2 Rs near 5} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 320 0 0 0 {name=RL2A W=5.73 L=6.42 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 320 0 0 0 {name=RL2A L=6.42 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l6 lab=Y}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l7 lab=VSS}
 T {four in parallel, 107 ohm, 0.28 mA per um} 260 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 640 0 0 0 {name=RL2B W=5.73 L=6.42 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 640 0 0 0 {name=RL2B L=6.42 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -30 0 0 {name=l8 lab=VDD}
 C {devices/lab_pin.sym} 640 30 0 0 {name=l9 lab=Y}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 960 0 0 0 {name=RL2C W=5.73 L=6.42 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 960 0 0 0 {name=RL2C L=6.42 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l12 lab=Y}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l13 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1280 0 0 0 {name=RL2D W=5.73 L=6.42 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1280 0 0 0 {name=RL2D L=6.42 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l15 lab=Y}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l16 lab=VSS}
@@ -38,7 +38,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CIN2 W=30 L=27.5 MF=6 model=c
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l17 lab=G2}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l18 lab=RFIN}
 T {10 pF, three times the gate capacitance with its Miller part} 1540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=RB2 W=0.69 L=9.73 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 220 0 0 {name=RB2 L=9.73 mult=1 model=res_high_po_0p69 spiceprefix=X}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l19 lab=VBCS}
 C {devices/lab_pin.sym} 0 250 0 0 {name=l20 lab=G2}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l21 lab=VSS}

@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 20 410 0 1 {name=l49 lab=VBCS}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l50 lab=FC}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l51 lab=NR2}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 320 440 0 0 {name=RCAS W=0.69 L=19.5 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 320 440 0 0 {name=RCAS L=19.5 mult=1 model=res_high_po_0p69 spiceprefix=X}
 C {devices/lab_pin.sym} 320 410 0 0 {name=l53 lab=ICAS}
 C {devices/lab_pin.sym} 320 470 0 0 {name=l54 lab=NCAS}
 C {devices/lab_pin.sym} 300 440 0 0 {name=l55 lab=VSS}
