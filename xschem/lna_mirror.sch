@@ -13,18 +13,18 @@ C {devices/opin.sym} -200 -300 0 0 {name=p6 lab=VBCS}
 C {devices/ipin.sym} -200 -280 0 0 {name=p7 lab=EN}
 C {devices/ipin.sym} -200 -260 0 0 {name=p8 lab=EN_B}
 C {devices/ipin.sym} -200 -240 0 0 {name=p9 lab=FC}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 W=6 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 W=4.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=IREF}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {IREF diode, gate line of the tail units, 6.7 uA per um as the tail units} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MN1 W=6 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {IREF diode, gate line of the tail units, 15 um unit sinks carry 3.3 times IREF} -60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MN1 W=4.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -30 0 1 {name=l5 lab=DN1}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=IREF}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l8 lab=VSS}
-T {40 uA into the pfet diode} 260 50 0 0 0.2 0.2 {}
+T {40 uA into the pfet diode, as MN0} 260 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MN1C W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 -30 0 1 {name=l9 lab=VP}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=ICAS}
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 660 410 0 1 {name=l56 lab=NCAS}
 C {devices/lab_pin.sym} 620 440 0 0 {name=l57 lab=NCAS}
 C {devices/lab_pin.sym} 660 470 0 1 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 660 440 0 1 {name=l59 lab=VSS}
-T {as the IREF diode} 580 490 0 0 0.2 0.2 {}
+T {diode under RCAS} 580 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 440 0 0 {name=CCAS W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 410 0 0 {name=l60 lab=ICAS}
 C {devices/lab_pin.sym} 960 470 0 0 {name=l61 lab=VSS}

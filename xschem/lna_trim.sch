@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 340 -30 0 1 {name=l5 lab=D3B}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=VNT}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l8 lab=VSS}
-T {7 units of 100 uA} 260 50 0 0 0.2 0.2 {}
+T {7 units of 133 uA} 260 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MS30 W=5.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 -30 0 1 {name=l9 lab=T3}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=TR0}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 980 190 0 1 {name=l37 lab=D33}
 C {devices/lab_pin.sym} 940 220 0 0 {name=l38 lab=VNT}
 C {devices/lab_pin.sym} 980 250 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 980 220 0 1 {name=l40 lab=VSS}
-T {8 units of 100 uA} 900 270 0 0 0.2 0.2 {}
+T {8 units of 133 uA} 900 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 220 0 0 {name=MS4B W=4.9 L=0.15 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 190 0 1 {name=l41 lab=T4}
 C {devices/lab_pin.sym} 1260 220 0 0 {name=l42 lab=EN}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 1620 190 0 1 {name=l45 lab=D4B}
 C {devices/lab_pin.sym} 1580 220 0 0 {name=l46 lab=VNT}
 C {devices/lab_pin.sym} 1620 250 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1620 220 0 1 {name=l48 lab=VSS}
-T {7 units of 13.3 uA} 1540 270 0 0 0.2 0.2 {}
+T {7 units of 18 uA} 1540 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MS40 W=0.7 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l49 lab=T4}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l50 lab=TR0}
@@ -117,9 +117,9 @@ C {devices/lab_pin.sym} 340 630 0 1 {name=l77 lab=D43}
 C {devices/lab_pin.sym} 300 660 0 0 {name=l78 lab=VNT}
 C {devices/lab_pin.sym} 340 690 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 340 660 0 1 {name=l80 lab=VSS}
-T {8 units of 13.3 uA} 260 710 0 0 0.2 0.2 {}
+T {8 units of 18 uA} 260 710 0 0 0.2 0.2 {}
 T {bit 0 switch, as the base} 580 50 0 0 0.2 0.2 {}
-T {bit 0, one unit of 100 uA, L 0.5 as the IREF diode} 900 50 0 0 0.2 0.2 {}
+T {bit 0, one unit of 133 uA, L 0.5 as the IREF diode} 900 50 0 0 0.2 0.2 {}
 T {bit 1 switch} 1220 50 0 0 0.2 0.2 {}
 T {bit 1, two units} 1540 50 0 0 0.2 0.2 {}
 T {bit 2 switch} -60 270 0 0 0.2 0.2 {}
