@@ -2,26 +2,22 @@ dunwakelna headroom at both ends of the trim range
 
 .include ../spice/dunwakelna.spice
 .include environment.spice
-.include drive.spice
 
 * The choke's winding is taken at the top of its range, 2 ohm, which lifts the CG source.
 .param code=15
 vdd vdd 0 {vdd}
 vpd pd_src 0 0
 
-vs src 0 dc 0 ac 1
-rsrc src rfin 50
-xpad rfin 0 lna_pad rwinding=2
-xdut vdd 0 rfin outp outn pd trim0 trim1 trim2 trim3 dunwakelna
-xmix outp outn 0 mixer_load
+xdrive pd_src pd trim0 trim1 trim2 trim3 lna_drivers
+xfix vdd pd trim0 trim1 trim2 trim3 outp outn lna_fixture rwinding=2
 
 .control
 * CODE 15
 op
-let t3_c15_v = v(xdut.xcore.t3)
-let t4_c15_v = v(xdut.xcore.t4)
-let x_c15_v = v(xdut.xcore.x)
-let y_c15_v = v(xdut.xcore.y)
+let t3_c15_v = v(xfix.xdut.xcore.t3)
+let t4_c15_v = v(xfix.xdut.xcore.t4)
+let x_c15_v = v(xfix.xdut.xcore.x)
+let y_c15_v = v(xfix.xdut.xcore.y)
 print t3_c15_v t4_c15_v x_c15_v y_c15_v
 ac lin 71 0.3g 1.0g
 let gain = db(2*(v(outp)-v(outn)))

@@ -2,11 +2,11 @@ dunwakelna S-parameters at code 8, single-ended input to the differential output
 
 .include ../spice/dunwakelna.spice
 .include environment.spice
-.include drive.spice
 
 .param code=8
 vdd vdd 0 {vdd}
 vpd pd_src 0 0
+xdrive pd_src pd trim0 trim1 trim2 trim3 lna_drivers
 
 * Ports are DC-blocked so that they leave the operating point alone. The mixer model is
 * left out, so that K is that of the LNA itself.

@@ -19,11 +19,7 @@ rpd pd_src pd_in 1k
 xdrive vsoc 0 pd_in 0 0 0 vsoc pd trim0 trim1 trim2 trim3 soc_drive
 
 * MACRO AND LOADS
-vs src 0 0
-rsrc src rfin 50
-xpad rfin 0 lna_pad
-xdut vdd 0 rfin outp outn pd trim0 trim1 trim2 trim3 dunwakelna
-xmix outp outn 0 mixer_load
+xfix vdd pd trim0 trim1 trim2 trim3 outp outn lna_fixture
 
 * STEP CONTROL
 * Breakpoints every 2 ns for 800 ns after the ramp starts and after PD is released keep the
@@ -67,14 +63,16 @@ while k < 4
   alterparam tramp = $&ramp
   alterparam late = $&pd_late
   reset
-  save v(vdd) v(xdut.fc_done) v(xdut.en) v(xdut.xbias.valid) i(vdd) @m.xdut.xcore.xmirror.xmn0.msky130_fd_pr__nfet_01v8[id]
+* IREF is read at the output device of lna_bias, because the devices of an extracted
+* lna_core are renumbered.
+  save v(vdd) v(xfix.xdut.fc_done) v(xfix.xdut.en) v(xfix.xdut.xbias.valid) i(vdd) @m.xfix.xdut.xbias.xmp4c.msky130_fd_pr__pfet_01v8[id]
   tran 100n $&tend
 
-  let iload = @m.xdut.xcore.xmirror.xmn0.msky130_fd_pr__nfet_01v8[id]
+  let iload = @m.xfix.xdut.xbias.xmp4c.msky130_fd_pr__pfet_01v8[id]
   let vsupply = v(vdd)
-  let valid_rel = v(xdut.xbias.valid) - 0.5*vsupply
-  let fc_rel = v(xdut.fc_done) - 0.5*vsupply
-  let en_rel = v(xdut.en) - 0.5*vsupply
+  let valid_rel = v(xfix.xdut.xbias.valid) - 0.5*vsupply
+  let fc_rel = v(xfix.xdut.fc_done) - 0.5*vsupply
+  let en_rel = v(xfix.xdut.en) - 0.5*vsupply
 
 * END OF CASE
   let iend = -1

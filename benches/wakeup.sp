@@ -2,17 +2,13 @@ dunwakelna wake-up from power-down with a 0.9 GHz tone
 
 .include ../spice/dunwakelna.spice
 .include environment.spice
-.include drive.spice
 
 .param code=8 asleep=1 t_pd=50n emf=10m
 vdd vdd 0 {vdd}
 vpd pd_src 0 pwl(0 {vdd*asleep} {t_pd} {vdd*asleep} {t_pd+1n} 0)
 
-vs src 0 dc 0 ac 1 sin(0 {emf} 0.9g)
-rsrc src rfin 50
-xpad rfin 0 lna_pad
-xdut vdd 0 rfin outp outn pd trim0 trim1 trim2 trim3 dunwakelna
-xmix outp outn 0 mixer_load
+xdrive pd_src pd trim0 trim1 trim2 trim3 lna_drivers
+xfix vdd pd trim0 trim1 trim2 trim3 outp outn lna_fixture emf={emf}
 
 .control
 set wr_singlescale

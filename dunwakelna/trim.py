@@ -21,15 +21,11 @@ CIRCUIT = """
 .include "{kit_cells}"
 .include "{root}/spice/dunwakelna.spice"
 .include "{root}/benches/environment.spice"
-.include "{root}/benches/drive.spice"
 .param code=8
 vdd vdd 0 {{vdd}}
 vpd pd_src 0 0
-vs src 0 dc 0 ac 1
-rsrc src rfin 50
-xpad rfin 0 lna_pad
-xdut vdd 0 rfin outp outn pd trim0 trim1 trim2 trim3 dunwakelna
-xmix outp outn 0 mixer_load
+xdrive pd_src pd trim0 trim1 trim2 trim3 lna_drivers
+xfix vdd pd trim0 trim1 trim2 trim3 outp outn lna_fixture
 """
 
 # PRODUCTION TRIM
@@ -39,6 +35,7 @@ SEARCH = """
 .temp 27
 .param vdd=1.8
 .control
+set num_threads=1
 foreach step {codes}
   alterparam code = $step
   reset
@@ -53,6 +50,7 @@ end
 # CHECK AT THE CORNER
 CHECK = """
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
 alterparam code = {code}
@@ -63,7 +61,7 @@ let gain_mid = gain[35]
 let gain_low = vecmin(gain)
 echo "check gain_min $&gain_low"
 echo "check gain_mid $&gain_mid"
-noise v(outp,outn) vs lin 61 0.4g 1.0g
+noise v(outp,outn) v.xfix.vs lin 61 0.4g 1.0g
 setplot noise1
 wrdata noise.dat onoise_spectrum inoise_spectrum
 destroy all

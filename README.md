@@ -63,19 +63,20 @@ stand in `signoff/pending` the verdict is at best `SIGNOFF OPEN`.
 
 ## Use
 
-Two commands do all the set-up and work, `make sim` and `make check`. Each builds the netlists
-first.
+Two commands do all the set-up and work, `make sim` and `make check`. Each installs the Python
+packages and builds the netlists first.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the whole LNA on transistors at tt, every bench, printing its figures |
+| `make sim` | the whole LNA on transistors at tt, every bench of `signoff/dunwakelna.toml`, printing its figures |
 | `make check` | the tests of the measurement code (`python3 -m pytest -q tests`) |
 | `make records` | the runs kept outside CI (trim ends, crossings), written to `doc/records/` |
+| `make deps` | the Python packages in `requirements.txt`, installed with pip (run by the three above) |
 
 `make all` netlists the xschem leaves into `build/xschem/` and synthesises `lna_ctrl` with Yosys
 onto sky130_fd_sc_hd, then converts the gate netlist into `build/logic/lna_ctrl.spice`. CI
-(`.ci/run`) installs the Python packages in `requirements.txt`, builds, runs `make check` and then
-`signoff run` on each configuration in `signoff/`. The whole of `.ci/run` took 106 s of wall time on 8 cores.
+(`.ci/run`) builds, runs `make check` and then `signoff run` on each configuration in `signoff/`.
+The whole of `.ci/run` took 106 s of wall time on 8 cores.
 
 The tools are ngspice 45, xschem, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and
 Python 3 with numpy, scikit-rf and pytest.
@@ -87,7 +88,7 @@ Python 3 with numpy, scikit-rf and pytest.
 | `xschem/` | leaf schematics and symbols: lna_cg, lna_cs, lna_comb, lna_trim, lna_mirror, lna_bias |
 | `spice/` | lna_core and the top cell dunwakelna, hand-written above the leaves |
 | `rtl/` | lna_ctrl in SystemVerilog |
-| `benches/` | ngspice testbenches and the surroundings of the macro (pad, choke, mixer input, drivers) |
+| `benches/` | ngspice testbenches, and in `environment.spice` the fixture around the macro (source, pad, choke, mixer input, drivers) |
 | `dunwakelna/` | measurement code (NF, S-parameters, wake-up) and the trim search |
 | `scripts/` | synthesis of lna_ctrl and its conversion to SPICE |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
