@@ -1,7 +1,7 @@
 XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic sim check records clean
+.PHONY: all netlists logic deps sim check records clean
 
 all: netlists logic
 
@@ -30,19 +30,53 @@ $(LOGIC_OUT).v $(LOGIC_OUT).json &: rtl/lna_ctrl.sv scripts/synth_ctrl.tcl $(LOG
 $(LOGIC_OUT).spice: $(LOGIC_OUT).json scripts/cells_to_spice.py $(LOGIC_HD)/spice/sky130_fd_sc_hd.spice
 	python3 scripts/cells_to_spice.py --kit $(LOGIC_HD)/spice/sky130_fd_sc_hd.spice $< $@
 
-# the whole LNA on transistors at typical, every bench that the sign-off runs
-SIM_BENCHES := wakeup supply noise sp startup trim headroom
+# Python packages of the measurement code and the tests
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-sim: all
-	@for bench in $(SIM_BENCHES); do signoff sim signoff/dunwakelna.toml $$bench --corner tt --samples 0 || exit 1; done
+# the whole LNA on transistors at typical, every bench that the sign-off runs
+SIM_CONFIG := signoff/dunwakelna.toml
+SIM_BENCHES := $(shell python3 -c 'import tomllib; print(*(bench["name"] for bench in tomllib.load(open("$(SIM_CONFIG)", "rb"))["bench"]))')
+
+sim: all deps
+	@test -n "$(SIM_BENCHES)" || { echo "no [[bench]] read from $(SIM_CONFIG)" >&2; exit 1; }
+	@for bench in $(SIM_BENCHES); do signoff sim $(SIM_CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 # records too long for CI: codes 0 and 15 at the extreme corners, and the crossings of the ranges
-records: all
+records: all deps
 	scripts/record.sh doc/records/trim_ends.txt "sp --corner ss_cold,ff_hot --at code=0,15" "noise --corner ss_cold,ff_hot --at code=0,15"
 	scripts/record.sh doc/records/crossings.txt "startup --corner ss_cold,ff_hot --at vdd=1.62,1.98" "startup --corner ss_cold --at temp=85" "startup --corner ff_hot --at temp=-40" "sp --corner ss_cold,ff_hot --at vdd=1.62,1.98" "sp --corner ss_cold --at temp=85" "sp --corner ff_hot --at temp=-40" "trim --corner ss_cold,ff_hot --at vdd=1.62,1.98" "trim --corner ss_cold --at temp=85" "trim --corner ff_hot --at temp=-40" "supply --corner ff_hot --at vdd=1.62"
 
-check: all
+check: all deps
 	python3 -m pytest -q tests
 
 clean:
 	rm -rf build
+
+# LAYOUT of lna_core: Magic draws it with the kit's device generators (layout/lna_core.tcl)
+LAYOUT_BLOCKS := lna_cg lna_cs lna_comb lna_trim lna_mirror
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+all: layout
+
+layout: build/layout/lna_core.gds build/lvs/lna_core.spice
+
+build/layout/lna_core.gds build/layout/lna_core.mag &: layout/lna_core.tcl
+	rm -rf build/layout
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lna_core.tcl </dev/null >build/layout.log 2>&1
+	@test -s build/layout/lna_core.gds || { grep 'LAYOUT ERROR' build/layout.log; exit 1; }
+
+# the schematic for LVS: the drawn blocks and lna_core without its ideal wire-load capacitors
+build/lvs/lna_core.spice: spice/lna_core.spice $(LAYOUT_BLOCKS:%=build/xschem/%.spice)
+	@mkdir -p build/lvs
+	cat $(LAYOUT_BLOCKS:%=build/xschem/%.spice) >$@.tmp
+	sed -e '/^[cC]/d' spice/lna_core.spice >>$@.tmp
+	mv $@.tmp $@
+
+layout-png: doc/lna_core_layout.png
+
+doc/lna_core_layout.png: build/layout/lna_core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
