@@ -74,10 +74,10 @@ echo "check gain_untrimmed $&gain"
 """
 
 
-def simulate(folder, name, body):
+def simulate(folder, name, body, netlist=None):
     deck = folder / f"{name}.sp"
     text = f"* {name}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n" + CIRCUIT.format(
-        netlist=os.environ["SIGNOFF_NETLIST"], kit_cells=KIT_CELLS, root=ROOT) + body + ".end\n"
+        netlist=netlist or os.environ["SIGNOFF_NETLIST"], kit_cells=KIT_CELLS, root=ROOT) + body + ".end\n"
     deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
     log = done.stdout + done.stderr
