@@ -11,33 +11,21 @@ C {devices/opin.sym} -200 -340 0 0 {name=p4 lab=Y}
 C {devices/ipin.sym} -200 -320 0 0 {name=p5 lab=VBCS}
 C {devices/ipin.sym} -200 -300 0 0 {name=p6 lab=EN_B}
 C {devices/ipin.sym} -200 -280 0 0 {name=p7 lab=FC}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2 W=1400 L=0.15 nf=140 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2 W=900 L=0.15 nf=90 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=Y}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=G2}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {6.4 mA, gm2 100 mS, gm2 Rs near 5} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 320 0 0 0 {name=RL2A L=6.42 mult=1 model=res_high_po_5p73 spiceprefix=X}
+T {nfet half of the CS stage, 5.7 mA at tt, 90 fingers as MR2} -60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 320 0 0 0 {name=RL2 L=7.75 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l6 lab=Y}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l7 lab=VSS}
-T {four in parallel, 107 ohm, 0.28 mA per um} 260 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 640 0 0 0 {name=RL2B L=6.42 mult=1 model=res_high_po_5p73 spiceprefix=X}
-C {devices/lab_pin.sym} 640 -30 0 0 {name=l8 lab=VDD}
-C {devices/lab_pin.sym} 640 30 0 0 {name=l9 lab=Y}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 960 0 0 0 {name=RL2C L=6.42 mult=1 model=res_high_po_5p73 spiceprefix=X}
-C {devices/lab_pin.sym} 960 -30 0 0 {name=l11 lab=VDD}
-C {devices/lab_pin.sym} 960 30 0 0 {name=l12 lab=Y}
-C {devices/lab_pin.sym} 940 0 0 0 {name=l13 lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1280 0 0 0 {name=RL2D L=6.42 mult=1 model=res_high_po_5p73 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 -30 0 0 {name=l14 lab=VDD}
-C {devices/lab_pin.sym} 1280 30 0 0 {name=l15 lab=Y}
-C {devices/lab_pin.sym} 1260 0 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CIN2 W=30 L=27.5 MF=6 model=cap_mim_m3_1 spiceprefix=X}
+T {520 ohm, carries I(M2) - I(M2P) and sets Y} 260 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CIN2 W=30 L=27.5 MF=10 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l17 lab=G2}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l18 lab=RFIN}
-T {10 pF, three times the gate capacitance with its Miller part} 1540 50 0 0 0.2 0.2 {}
+T {16 pF, G2 sees 0.9 of RFIN} 1540 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 220 0 0 {name=RB2 L=9.73 mult=1 model=res_high_po_0p69 spiceprefix=X}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l19 lab=VBCS}
 C {devices/lab_pin.sym} 0 250 0 0 {name=l20 lab=G2}
@@ -55,3 +43,32 @@ C {devices/lab_pin.sym} 620 220 0 0 {name=l27 lab=FC}
 C {devices/lab_pin.sym} 660 250 0 1 {name=l28 lab=G2}
 C {devices/lab_pin.sym} 660 220 0 1 {name=l29 lab=VSS}
 T {fast charge, shorts RB2} 580 270 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -200 -260 0 0 {name=p8 lab=VBCP}
+C {devices/ipin.sym} -200 -240 0 0 {name=p9 lab=EN}
+C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=M2P W=700 L=0.15 nf=70 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 410 0 1 {name=l30 lab=VDD}
+C {devices/lab_pin.sym} -20 440 0 0 {name=l31 lab=G2P}
+C {devices/lab_pin.sym} 20 470 0 1 {name=l32 lab=Y}
+C {devices/lab_pin.sym} 20 440 0 1 {name=l33 lab=VDD}
+T {pfet half, 4.4 mA of M2 reused, its gm adds} -60 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 440 0 0 {name=CIN2P W=30 L=27.5 MF=6 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 410 0 0 {name=l34 lab=G2P}
+C {devices/lab_pin.sym} 320 470 0 0 {name=l35 lab=RFIN}
+T {10 pF, bottom plate on RFIN} 260 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 640 440 0 0 {name=RBP L=9.73 mult=1 model=res_high_po_0p69 spiceprefix=X}
+C {devices/lab_pin.sym} 640 410 0 0 {name=l36 lab=VBCP}
+C {devices/lab_pin.sym} 640 470 0 0 {name=l37 lab=G2P}
+C {devices/lab_pin.sym} 620 440 0 0 {name=l38 lab=VSS}
+T {5 kohm, as RB2} 580 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 440 0 0 {name=MPU2P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 410 0 1 {name=l39 lab=VDD}
+C {devices/lab_pin.sym} 940 440 0 0 {name=l40 lab=EN}
+C {devices/lab_pin.sym} 980 470 0 1 {name=l41 lab=G2P}
+C {devices/lab_pin.sym} 980 440 0 1 {name=l42 lab=VDD}
+T {power-down pull-up} 900 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 440 0 0 {name=MFC2P W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 410 0 1 {name=l43 lab=VBCP}
+C {devices/lab_pin.sym} 1260 440 0 0 {name=l44 lab=FC}
+C {devices/lab_pin.sym} 1300 470 0 1 {name=l45 lab=G2P}
+C {devices/lab_pin.sym} 1300 440 0 1 {name=l46 lab=VSS}
+T {fast charge, shorts RBP} 1220 490 0 0 0.2 0.2 {}

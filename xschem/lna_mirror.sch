@@ -13,13 +13,13 @@ C {devices/opin.sym} -200 -300 0 0 {name=p6 lab=VBCS}
 C {devices/ipin.sym} -200 -280 0 0 {name=p7 lab=EN}
 C {devices/ipin.sym} -200 -260 0 0 {name=p8 lab=EN_B}
 C {devices/ipin.sym} -200 -240 0 0 {name=p9 lab=FC}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 W=4.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 W=4 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=IREF}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {IREF diode, gate line of the tail units, 15 um unit sinks carry 3.3 times IREF} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MN1 W=4.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {IREF diode, two fingers of 2 um as every tail sink} -60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MN1 W=4 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -30 0 1 {name=l5 lab=DN1}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=IREF}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=VSS}
@@ -43,12 +43,12 @@ C {devices/lab_pin.sym} 1260 0 0 0 {name=l18 lab=VP}
 C {devices/lab_pin.sym} 1300 30 0 1 {name=l19 lab=VBCG}
 C {devices/lab_pin.sym} 1300 0 0 1 {name=l20 lab=VDD}
 T {95 uA, M1 current over 14} 1220 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MP2 W=16.5 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MP2 W=19.4 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 lab=VP}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l23 lab=VBCS}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l24 lab=VDD}
-T {41 uA, M2 current over 140 after its drain bias} 1540 50 0 0 0.2 0.2 {}
+T {47 uA into MR2} 1540 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MCR1 W=5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l25 lab=VBCG}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l26 lab=ICAS}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 620 220 0 0 {name=l34 lab=VBCS}
 C {devices/lab_pin.sym} 660 250 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 660 220 0 1 {name=l36 lab=VSS}
 T {one finger of M2} 580 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 220 0 0 {name=MP2F W=82.5 L=1 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 220 0 0 {name=MP2F W=97 L=1 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 190 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 940 220 0 0 {name=l38 lab=VP}
 C {devices/lab_pin.sym} 980 250 0 1 {name=l39 lab=NF2}
@@ -136,3 +136,46 @@ T {switches MR2F in while FC is high} -60 490 0 0 0.2 0.2 {}
 T {power-down pull-down of VCAS} 1220 490 0 0 0.2 0.2 {}
 T {power-down pull-down} 260 710 0 0 0.2 0.2 {}
 T {power-down pull-down} 580 710 0 0 0.2 0.2 {}
+C {devices/opin.sym} -200 -220 0 0 {name=p10 lab=VBCP}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MNP W=8 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 850 0 1 {name=l82 lab=VBCP}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l83 lab=IREF}
+C {devices/lab_pin.sym} 20 910 0 1 {name=l84 lab=VSS}
+C {devices/lab_pin.sym} 20 880 0 1 {name=l85 lab=VSS}
+T {two IREF into the pfet replica, fingers as MN0} -60 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 880 0 0 {name=MRP W=10 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 850 0 1 {name=l86 lab=VDD}
+C {devices/lab_pin.sym} 300 880 0 0 {name=l87 lab=VBCP}
+C {devices/lab_pin.sym} 340 910 0 1 {name=l88 lab=VBCP}
+C {devices/lab_pin.sym} 340 880 0 1 {name=l89 lab=VDD}
+T {one finger of M2P} 260 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 880 0 0 {name=MNPF W=40 L=0.5 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 850 0 1 {name=l90 lab=NFP}
+C {devices/lab_pin.sym} 620 880 0 0 {name=l91 lab=IREF}
+C {devices/lab_pin.sym} 660 910 0 1 {name=l92 lab=VSS}
+C {devices/lab_pin.sym} 660 880 0 1 {name=l93 lab=VSS}
+T {five times MNP while FC is high} 580 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 880 0 0 {name=MSNP W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 850 0 1 {name=l94 lab=VBCP}
+C {devices/lab_pin.sym} 940 880 0 0 {name=l95 lab=FC}
+C {devices/lab_pin.sym} 980 910 0 1 {name=l96 lab=NFP}
+C {devices/lab_pin.sym} 980 880 0 1 {name=l97 lab=VSS}
+T {switches MNPF in while FC is high} 900 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 880 0 0 {name=MRPF W=50 L=0.15 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 850 0 1 {name=l98 lab=VDD}
+C {devices/lab_pin.sym} 1260 880 0 0 {name=l99 lab=NRP}
+C {devices/lab_pin.sym} 1300 910 0 1 {name=l100 lab=NRP}
+C {devices/lab_pin.sym} 1300 880 0 1 {name=l101 lab=VDD}
+T {five times MRP, so VBCP holds its level} 1220 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 880 0 0 {name=MSRP W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 850 0 1 {name=l102 lab=NRP}
+C {devices/lab_pin.sym} 1580 880 0 0 {name=l103 lab=FC}
+C {devices/lab_pin.sym} 1620 910 0 1 {name=l104 lab=VBCP}
+C {devices/lab_pin.sym} 1620 880 0 1 {name=l105 lab=VSS}
+T {switches MRPF in while FC is high} 1540 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MPUP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l106 lab=VDD}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l107 lab=EN}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l108 lab=VBCP}
+C {devices/lab_pin.sym} 20 1100 0 1 {name=l109 lab=VDD}
+T {power-down pull-up} -60 1150 0 0 0.2 0.2 {}

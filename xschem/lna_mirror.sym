@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 100 {}
-T {@symname} -60 105 0 0 0.25 0.25 {}
+B 4 -80 -20 80 120 {}
+T {@symname} -60 125 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.25 0.25 {}
 L 7 -80 0 -100 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
@@ -37,3 +37,6 @@ T {EN_B} -75 54 0 0 0.15 0.15 {}
 L 7 -80 80 -100 80 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=FC dir=in}
 T {FC} -75 74 0 0 0.15 0.15 {}
+L 7 -80 100 -100 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=VBCP dir=out}
+T {VBCP} -75 94 0 0 0.15 0.15 {}

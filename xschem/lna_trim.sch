@@ -13,70 +13,70 @@ C {devices/ipin.sym} -200 -300 0 0 {name=p6 lab=TR0}
 C {devices/ipin.sym} -200 -280 0 0 {name=p7 lab=TR1}
 C {devices/ipin.sym} -200 -260 0 0 {name=p8 lab=TR2}
 C {devices/ipin.sym} -200 -240 0 0 {name=p9 lab=TR3}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MS3B W=35.0 L=0.15 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MS3B W=24 L=0.15 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=T3}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=EN}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=D3B}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {switch, 5 mV drop} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MU3B W=105 L=0.5 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MU3B W=80 L=0.5 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -30 0 1 {name=l5 lab=D3B}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=VNT}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l8 lab=VSS}
-T {7 units of 133 uA} 260 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MS30 W=5.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {T3 base, 40 fingers of 2/0.5, 1.6 mA} 260 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MS30 W=6 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 -30 0 1 {name=l9 lab=T3}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=TR0}
 C {devices/lab_pin.sym} 660 30 0 1 {name=l11 lab=D30}
 C {devices/lab_pin.sym} 660 0 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MU30 W=15 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MU30 W=20 L=0.5 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -30 0 1 {name=l13 lab=D30}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l14 lab=VNT}
 C {devices/lab_pin.sym} 980 30 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 980 0 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=MS31 W=10.0 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=MS31 W=12 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l17 lab=T3}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l18 lab=TR1}
 C {devices/lab_pin.sym} 1300 30 0 1 {name=l19 lab=D31}
 C {devices/lab_pin.sym} 1300 0 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MU31 W=30 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MU31 W=40 L=0.5 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l21 lab=D31}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 lab=VNT}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MS32 W=20.0 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MS32 W=24 L=0.15 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l25 lab=T3}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l26 lab=TR2}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l27 lab=D32}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 320 220 0 0 {name=MU32 W=60 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 220 0 0 {name=MU32 W=80 L=0.5 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 190 0 1 {name=l29 lab=D32}
 C {devices/lab_pin.sym} 300 220 0 0 {name=l30 lab=VNT}
 C {devices/lab_pin.sym} 340 250 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 340 220 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 640 220 0 0 {name=MS33 W=40.0 L=0.15 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 220 0 0 {name=MS33 W=48 L=0.15 nf=80 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 190 0 1 {name=l33 lab=T3}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l34 lab=TR3}
 C {devices/lab_pin.sym} 660 250 0 1 {name=l35 lab=D33}
 C {devices/lab_pin.sym} 660 220 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 960 220 0 0 {name=MU33 W=120 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 220 0 0 {name=MU33 W=160 L=0.5 nf=80 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 190 0 1 {name=l37 lab=D33}
 C {devices/lab_pin.sym} 940 220 0 0 {name=l38 lab=VNT}
 C {devices/lab_pin.sym} 980 250 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 980 220 0 1 {name=l40 lab=VSS}
-T {8 units of 133 uA} 900 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 220 0 0 {name=MS4B W=4.9 L=0.15 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
+T {bit 3, 80 fingers} 900 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 220 0 0 {name=MS4B W=3.5 L=0.15 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 190 0 1 {name=l41 lab=T4}
 C {devices/lab_pin.sym} 1260 220 0 0 {name=l42 lab=EN}
 C {devices/lab_pin.sym} 1300 250 0 1 {name=l43 lab=D4B}
 C {devices/lab_pin.sym} 1300 220 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 220 0 0 {name=MU4B W=14 L=0.5 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 220 0 0 {name=MU4B W=10 L=0.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 190 0 1 {name=l45 lab=D4B}
 C {devices/lab_pin.sym} 1580 220 0 0 {name=l46 lab=VNT}
 C {devices/lab_pin.sym} 1620 250 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1620 220 0 1 {name=l48 lab=VSS}
-T {7 units of 18 uA} 1540 270 0 0 0.2 0.2 {}
+T {T4 base, 5 fingers} 1540 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MS40 W=0.7 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l49 lab=T4}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l50 lab=TR0}
@@ -117,19 +117,19 @@ C {devices/lab_pin.sym} 340 630 0 1 {name=l77 lab=D43}
 C {devices/lab_pin.sym} 300 660 0 0 {name=l78 lab=VNT}
 C {devices/lab_pin.sym} 340 690 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 340 660 0 1 {name=l80 lab=VSS}
-T {8 units of 18 uA} 260 710 0 0 0.2 0.2 {}
+T {bit 3, 8 fingers} 260 710 0 0 0.2 0.2 {}
 T {bit 0 switch, as the base} 580 50 0 0 0.2 0.2 {}
-T {bit 0, one unit of 133 uA, L 0.5 as the IREF diode} 900 50 0 0 0.2 0.2 {}
+T {bit 0, 10 fingers of 20 uA, as the IREF diode} 900 50 0 0 0.2 0.2 {}
 T {bit 1 switch} 1220 50 0 0 0.2 0.2 {}
-T {bit 1, two units} 1540 50 0 0 0.2 0.2 {}
+T {bit 1, 20 fingers} 1540 50 0 0 0.2 0.2 {}
 T {bit 2 switch} -60 270 0 0 0.2 0.2 {}
-T {bit 2, four units} 260 270 0 0 0.2 0.2 {}
+T {bit 2, 40 fingers} 260 270 0 0 0.2 0.2 {}
 T {bit 3 switch} 580 270 0 0 0.2 0.2 {}
-T {T4 base switch, 1/7.5 of T3} 1220 270 0 0 0.2 0.2 {}
+T {T4 base switch} 1220 270 0 0 0.2 0.2 {}
 T {bit 0 switch} -60 490 0 0 0.2 0.2 {}
-T {bit 0, one unit} 260 490 0 0 0.2 0.2 {}
+T {bit 0, one finger} 260 490 0 0 0.2 0.2 {}
 T {bit 1 switch} 580 490 0 0 0.2 0.2 {}
-T {bit 1, two units} 900 490 0 0 0.2 0.2 {}
+T {bit 1, 2 fingers} 900 490 0 0 0.2 0.2 {}
 T {bit 2 switch} 1220 490 0 0 0.2 0.2 {}
-T {bit 2, four units} 1540 490 0 0 0.2 0.2 {}
+T {bit 2, 4 fingers} 1540 490 0 0 0.2 0.2 {}
 T {bit 3 switch} -60 710 0 0 0.2 0.2 {}
