@@ -19,6 +19,7 @@ COUPLING = {
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 NOISE = """
+.param code={code}
 .control
 set num_threads=1
 set wr_vecnames
@@ -67,12 +68,13 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     temp = float(os.environ["SIGNOFF_TEMP"])
+    code = int(float(os.environ.get("SIGNOFF_CODE", "8")))
 
     opened, removed = without_coupling(netlist.read_text())
     (folder / "netlist_nocc.spice").write_text(opened)
 
-    simulate(folder, "noise_cc", NOISE.format(data="noise_cc.dat"))
-    simulate(folder, "noise_nocc", NOISE.format(data="noise_nocc.dat"), netlist=folder / "netlist_nocc.spice")
+    simulate(folder, "noise_cc", NOISE.format(code=code, data="noise_cc.dat"))
+    simulate(folder, "noise_nocc", NOISE.format(code=code, data="noise_nocc.dat"), netlist=folder / "netlist_nocc.spice")
 
     print(f"cx1_units_opened = {removed['CX1']}")
     print(f"cx2_units_opened = {removed['CX2']}")
