@@ -42,10 +42,15 @@ sim: all deps
 	@test -n "$(SIM_BENCHES)" || { echo "no [[bench]] read from $(SIM_CONFIG)" >&2; exit 1; }
 	@for bench in $(SIM_BENCHES); do signoff sim $(SIM_CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
-# records too long for CI: codes 0 and 15 at the extreme corners, and the crossings of the ranges
+# records too long for CI: the trim ends at the corners, the crossings that no corner holds, and
+# the mismatch run at the corner of the highest NF
+CROSSINGS := ss_cold_hi,ss_hot_hi,ff_cold_lo,ff_hot_lo,ssl_cold_lo,ssl_cold_hi,ssl_hot_lo,ssl_hot_hi,ffh_cold_lo,ffh_cold_hi,ffh_hot_lo,ffh_hot_hi
+CORES := $(shell nproc)
+
 records: all deps
-	scripts/record.sh doc/records/trim_ends.txt "sp --corner ss_cold,ff_hot --at code=0,15" "noise --corner ss_cold,ff_hot --at code=0,15"
-	scripts/record.sh doc/records/crossings.txt "startup --corner ss_cold,ff_hot --at vdd=1.62,1.98" "startup --corner ss_cold --at temp=85" "startup --corner ff_hot --at temp=-40" "sp --corner ss_cold,ff_hot --at vdd=1.62,1.98" "sp --corner ss_cold --at temp=85" "sp --corner ff_hot --at temp=-40" "trim --corner ss_cold,ff_hot --at vdd=1.62,1.98" "trim --corner ss_cold --at temp=85" "trim --corner ff_hot --at temp=-40" "supply --corner ff_hot --at vdd=1.62"
+	scripts/record.sh doc/records/trim_ends.txt "$(SIM_CONFIG) sp noise --corner ss_cold,ff_hot,ss_hot,ff_cold --at code=0,15 --samples 0 -j $(CORES)"
+	scripts/record.sh doc/records/crossings.txt "doc/records/crossings.toml $(SIM_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CORES)"
+	scripts/record.sh doc/records/mismatch_ss_hot.txt "$(SIM_CONFIG) trim --corner ss_hot --samples 30 -j $(CORES)"
 
 check: all deps
 	python3 -m pytest -q tests
