@@ -19,19 +19,23 @@ the cascode line VCAS comes from a second bias output ICAS.
        pull-down, fast-charge switch across RF1
      - VDD VSS RFIN X VBCG VCAS EN_B FC
    * - lna_cs
-     - CIN2, RB2, M2 common source, RL2, power-down pull-down, fast-charge switch across RB2
-     - VDD VSS RFIN Y VBCS EN_B FC
+     - current-reuse common source: nfet M2 and pfet M2P in series with Y between them, each gate
+       coupled from RFIN (CIN2, CIN2P) and filtered from its bias line (RB2, RBP), RL2, power-down
+       pulls of both gates, fast-charge switches across RB2 and RBP
+     - VDD VSS RFIN Y VBCS EN_B FC VBCP EN
    * - lna_comb
      - M3, M4, gate couplings CC3 and CC4 with RG3 and RG4 to VDD, RS3, RS4, CX1, CX2, tail
        bypasses CT3 and CT4, RD3, RD4
      - VDD VSS X Y OUTP OUTN T3 T4
    * - lna_trim
-     - per tail, seven base units switched by EN and binary units switched by TR0 to TR3
+     - per tail, a base switched by EN and binary units switched by TR0 to TR3, all in 2/0.5
+       fingers as the IREF diode
      - VSS T3 T4 VNT EN TR0 TR1 TR2 TR3
    * - lna_mirror
-     - IREF diode (tail gate line), pfet mirror, replicas of M1 and M2, VCAS from ICAS, fast-charge
-       boost of the M2 replica, power-down pulls
-     - VDD VSS IREF ICAS VBCG VBCS EN EN_B FC
+     - IREF diode (tail gate line), pfet mirror, replicas of M1 and M2, the pfet replica of M2P on
+       VBCP with its sink, VCAS from ICAS, fast-charge boosts of the M2 and M2P replicas,
+       power-down pulls
+     - VDD VSS IREF ICAS VBCG VBCS EN EN_B FC VBCP
    * - lna_bias
      - beta multiplier on res_high_po with cascoded pfet mirror, level-sensitive start-up,
        bias-valid sense, fast-charge one-shot
@@ -40,13 +44,14 @@ the cascode line VCAS comes from a second bias output ICAS.
      - en = !pd, en_b = pd, tr = trim & en, fc = en & !fc_done, on sky130_fd_sc_hd cells
      - VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 FC_DONE EN EN_B TR0 TR1 TR2 TR3 FC
    * - lna_core
-     - lna_cg, lna_cs, lna_comb, lna_trim, lna_mirror and the estimated wire loads
+     - lna_cg, lna_cs, lna_comb, lna_trim and lna_mirror, drawn as one layout by
+       ``layout/lna_core.tcl``
      - VDD VSS RFIN OUTP OUTN IREF ICAS EN EN_B FC TR0 TR1 TR2 TR3
    * - dunwakelna
      - lna_core, lna_bias, lna_ctrl
      - VDD VSS RFIN OUTP OUTN PD TRIM0 TRIM1 TRIM2 TRIM3
 
 With EN low every path from VDD to VSS is cut: the bias core and its outputs are railed off, the
-gate lines of M1, M2, the replicas, the tails and VCAS are pulled to VSS, and the M3 and M4 gates
-sit at VDD with their tails off. The supply current with PD high is 0.11 uA at ff_hot (supply
+gate lines of M1, M2, the replicas, the tails and VCAS are pulled to VSS, the gate line of M2P
+and its replica are pulled to VDD, and the M3 and M4 gates sit at VDD with their tails off. The supply current with PD high is 0.11 uA at ff_hot (supply
 bench, in the README's run).

@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and worked by reading
 and hand calculation. A second set of cases came later from another reading of the plan. Each row
 gives the failing case, its severity, what was done about it, and the test or run that covers it.
-Rows 12 to 14 are the later cases.
+Rows 12 to 14 are the later cases. Rows 15 to 18 are the misses that the runs at the crossings
+showed on the first cut. Rows 19 to 22 come from the review of the current-reuse stage, held as
+the first one: one reviewer with only the specification and the changed plan, who worked the
+cases with hand calculation and reduced ngspice decks of its own.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +106,67 @@ Rows 12 to 14 are the later cases.
      - medium
      - Designed for about 12.4 dB at code 8 at tt, so that 12 dB falls near code 5.
      - trim bench, rows gain_trimmed, trim_reach_high and trim_reach_low
+   * - 15
+     - NF at 85 C. Every noise term grows with absolute temperature while the source stays at
+       290 K, and slow silicon trims to a low code, so NF reached 5.09 dB with slow devices,
+       high resistors and capacitors, 85 C and 1.62 V.
+     - high
+     - Corner ss_hot added. A pfet shares the current of M2 (current reuse), the combiner runs
+       stronger and RD is 31 ohm. The attempts are in the failure notes.
+     - row nf_max at five corners, doc/records/crossings.txt
+   * - 16
+     - Gain after a 27 C trim with fast devices, low resistors and capacitors, -40 C and 1.98 V:
+       13.29 dB against 11 to 13 dB.
+     - high
+     - Corner ff_cold added. The current-reuse stage brought the trimmed gain inside the window.
+       The supply sensitivity of row 17 remains.
+     - row gain_trimmed at five corners, doc/records/crossings.txt
+   * - 17
+     - Gain at a fixed code follows the supply by about 0.5 dB for 10%, because the current of M2
+       follows its drain voltage and its drain follows VDD.
+     - medium
+     - None in this release. A cascode on M2 cost NF or left M2 in triode at ss_cold, and a longer
+       M2 cost NF (failure notes). The window holds at the five corners.
+     - rows gain_trimmed and gain_min at ss_cold and ff_cold, both supply ends in
+       doc/records/crossings.txt
+   * - 18
+     - Gain falls 1.2 to 1.5 dB from 0.4 to 1.0 GHz, so gain_min had 0.07 dB of margin at
+       ss_cold. The X node, loaded by the gate of M3 through CC3, has its pole near 1.3 GHz.
+     - medium
+     - The droop stays. The stronger combiner and the current-reuse stage lifted the gain at
+       1.0 GHz at the code that each corner trims to.
+     - row gain_min at five corners
+   * - 19
+     - S11 at 1.0 GHz with the gate capacitance of M2P added to RFIN: -7.9 dB at tt in the
+       reviewer's reduced deck, -6.7 dB with wire loads and bottom plates.
+     - high
+     - M2 went from 1400 to 900 um, CIN2P is 10 pF, and the choke went from 38 to 31 nH. The
+       reduced deck held ideal gate biases and a lumped load at X. The sp bench runs the whole
+       macro.
+     - row s11_max at five corners on the extracted core, doc/records/crossings.txt
+   * - 20
+     - Fast charge ending before the bias is up: a window of 150 ns from EN against a start-up
+       of up to 200 ns, after which G2P still has to fall 1.08 V through RBP.
+     - none
+     - Not a fault of this circuit. fc_done comes from the one-shot in lna_bias, which starts
+       only when the bias-valid sense is true, so FC lasts from EN until one whole one-shot
+       period after the bias is valid.
+     - row wakeup at five corners, t_fc_done_ns of the startup bench
+   * - 21
+     - The DC level of Y is set by the difference of two mirrored currents through RL2. With
+       mismatch at ss, 1.98 V and 85 C the reviewer's mean plus three sigma leaves M2P 0.26 V
+       against a saturation voltage of 0.20 V.
+     - medium
+     - None beyond the sizes: M2P keeps at least 0.48 V against at most 0.27 V over the corners
+       and six crossings (sizing note). A replica of the whole stage, or a slow servo on VBCP,
+       would remove the spread and is left for a later revision.
+     - rows gain_mismatch and nf_mismatch (30 samples at tt), doc/records/mismatch_ss_hot.txt,
+       crossing ss_hot_hi in doc/records/crossings.txt
+   * - 22
+     - The plan's tail currents and power were wrong: 0.96 to 4.82 mA from code 0 to 15, and at
+       tt codes 14 and 15 draw over 20 mW.
+     - low
+     - The sizing note gives the corrected figures. The power row is judged at code 8, and tt
+       trims near code 8. Codes 14 and 15 serve fast silicon, whose power the specification
+       does not bound.
+     - row power at tt, records of the trim ends

@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with its cause and its fix. The figures here are
-from ``signoff sim signoff/dunwakelna.toml BENCH --corner CORNER`` runs on the schematic, made
-while each fix was found, except the first two entries, which came from a scratch deck of
-lna_core fed by an ideal 40 uA reference; the README's figures are from the CI run of the final design.
+Each failure met while building the circuit, with its cause and its fix. Up to the entry on
+the low-supply NF, the figures are from ``signoff sim signoff/dunwakelna.toml BENCH --corner
+CORNER`` runs on the schematic, made while each fix was found, except the first two entries,
+which came from a scratch deck of lna_core fed by an ideal 40 uA reference. The later entries
+name their runs. The README's figures are from the CI run of the final design.
 
 Core drew no current
    The mirror had IREF and the tail gate line VNT as two ports, and the reference diode sat on
@@ -74,5 +75,69 @@ Wake-up not settled at ss_cold
 NF above its limit at fast, hot and low supply
    At ff, 85 C and 1.62 V the NF reaches 4.59 dB, because M2 loses about 10% of its current when
    its drain follows the supply down, and the trimmed gain falls to 11.6 dB. A larger CIN2 and a
-   larger tail base each gave 4.55 dB at a cost elsewhere. Not fixed yet; the row
-   nf_low_supply_hot stands in the pending list.
+   larger tail base each gave 4.55 dB at a cost elsewhere. The current-reuse stage of the entry
+   on the NF at ss_hot fixed it.
+
+The entries below came with the five corners. Their figures are from scratch runs of the trim
+procedure (search at 27 C and 1.8 V, then gain and NF at the corner) on the blocks' netlists
+with the estimated wire loads, five corners in one batch, unless an entry names another run.
+
+NF above its limit at ss_hot
+   With slow devices, high resistors and capacitors, 85 C and 1.62 V, the first cut gave 5.09 dB
+   (doc/records/crossings.txt of the first landing). Every noise term grows with absolute
+   temperature while the source stays at 290 K, slow silicon trims to a low code and so to a
+   small combiner current, and at 1.0 GHz the X node, loaded by the gate of M3 through CC3, puts
+   its pole near 1.3 GHz, so the gain droops and the cancellation of M1 fades. Three attempts:
+
+   1. Tails a third stronger from a smaller IREF diode, with RD from 55 to 48 ohm (commit
+      "Tails a third stronger"): 4.98 dB, and gain_min at ss_cold up from 10.07 to 10.44 dB.
+      Tails 1.6 times stronger gave 4.92 dB at 19.8 mW. Kept.
+   2. One size at a time on the first cut: CIN2 13 pF 5.01 dB, CC3 6 pF 5.05 dB, M3 400 or 200 um
+      5.06 or 5.10 dB, M2 1700 um 5.29 dB, CX1 12 pF 5.08 dB, M4 8 um 5.04 dB, M2 at L 0.18 um
+      5.56 dB. After attempt 1: choke 32 or 28 nH 4.96 or 4.94 dB, the bottom plates of CC3 and
+      CX1 moved off X 4.97 dB. None was kept.
+   3. A pfet M2P on top of M2, so that the common-source stage reuses its current, with M2 at
+      900 um, the trim re-weighted and RD 31 ohm: 4.24 dB at ss_hot and 17.8 mW at tt, reviewed
+      as rows 19 to 22 of the design review. Kept. The extracted figure is in the README.
+
+Trimmed gain above its window at ff_cold
+   A trim to 12.3 dB at 27 C and 1.8 V left 13.29 dB with fast devices, low resistors and
+   capacitors, -40 C and 1.98 V, and 11.24 dB at ss_cold (first cut). The gain of a die at a
+   fixed code follows the supply by about 0.45 dB for 10%, because M2's current follows its
+   drain voltage (plus or minus 10% over the supply range at tt), and fast silicon gains another
+   0.5 dB from 27 C to -40 C. Three attempts:
+
+   1. Trim targets from 11.9 to 12.3 dB: 12.9 dB at ff_cold with 11.9 dB, but gain_min at ss_cold
+      fell to 9.67 dB. Target 12.3 dB kept.
+   2. M2 at L 0.18 um with its replica: ff_cold trimmed to 12.84 dB, though the supply
+      sensitivity fell only from 0.81 to 0.76 dB over the range, and NF at ss_hot rose to 5.56 dB.
+      Not kept.
+   3. A cascode on M2 from the VCAS line: the gain moved only 0.46 dB over the supply range at
+      27 C, but M2 fell into triode at ss_cold, where VCAS sits lowest, and the gain there at
+      code 8 dropped 1.5 dB. Not kept.
+
+   The current-reuse stage of the NF entry gives 12.73 dB at ff_cold and 11.19 dB at ss_cold in
+   the same scratch runs, both inside the window. The supply sensitivity itself is unchanged.
+
+Trim range compressed at high codes
+   With the stronger tails of the current-reuse stage the gain rose only 0.03 to 0.05 dB a step
+   at the top of the range, because gm3 grows large against GY' and the output current
+   saturates, so fast silicon reached only 12.27 dB at code 15 (row trim_reach_high wants
+   12.5 dB). The base went from seven units to five and the bits from one unit to 1.33, and RD
+   was set for 12.53 dB at code 15 with fast silicon and 10.41 dB at code 0 with slow silicon.
+
+Extracted core drew 6% more current than its schematic
+   On the first drawn core, supply power at tt read 21.1 mW against 19.7 mW on the schematic
+   (``signoff sim signoff/dunwakelna.toml supply --corner tt``, with and without
+   ``--schematic``). Every current of the core was high: the layout drew the single 4.5 um
+   finger of the IREF diode as two 2.25 um fingers for the common centroid, and a narrower
+   finger has another threshold, so every mirror ratio taken from it moved. The IREF diode and
+   every tail sink are now made of equal 2/0.5 fingers, and the replicas of M2 and M2P are single
+   fingers of their devices' width.
+
+Noise bench blind on the extracted core
+   The noise bench opened CX1 and CX2 by their instance names, which the flat extraction does not
+   keep, so the case without coupling could not run on the drawn core. The bench is now a command
+   that removes the MIM units of CX1 and CX2 from a copy of the netlist by the nets that they
+   join, with the fringe capacitance between the same two nets that Magic extracts beside them
+   (1.8 pF between S3 and Y).
