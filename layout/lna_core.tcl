@@ -1,17 +1,7 @@
-# lna_core layout: lna_cg, lna_cs, lna_comb, lna_trim and lna_mirror drawn as one cell.
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl
-# It writes build/layout/lna_core.mag (with the generated device cells beside it) and lna_core.gds.
-#
-# Floor plan, bottom to top: one row of devices on a substrate rail (VSS, then VDD under the
-# pfets), the device band of metal3 tracks (one track a net), the MIM band of metal3 tracks
-# (nets that reach a MIM), and the MIM shelf. Every pin is a via stack to metal4 and drops
-# straight onto its net's track; a metal4 jumper joins a net's two tracks.
-
-# ---------------------------------------------------------------------------------------
-# SIZES: one line a device. MOS: W of one finger, L, fingers (the schematic's W is W*nf).
-# Resistors: L of one strip. MIM: unit W, unit L, number of units.
-# ---------------------------------------------------------------------------------------
+# SIZES
+# A MOS line gives one finger's W, then L and the fingers, because the kit's generator takes
+# the finger width while the schematic's W is the total. Resistors give one strip's L, and
+# capacitors the unit's W and L and the number of units.
 proc sz {name args} { set ::SZ($name) $args }
 # lna_cg
 sz M1    10   0.15 14
@@ -22,21 +12,26 @@ sz RL1   10.4
 sz RF1   9.73
 sz CG1   30 27.5 6
 # lna_cs
-sz M2    10   0.15 140
+sz M2    10   0.15 90
 sz MPD2  2    0.15 1
 sz MFC2  4    0.15 1
-sz RL2   6.42
+sz RL2   7.75
 sz RB2   9.73
-sz CIN2  30 27.5 6
+sz CIN2  30 27.5 10
+sz M2P   10   0.15 70
+sz MPU2P 2    0.15 1
+sz MFC2P 4    0.15 1
+sz RBP   9.73
+sz CIN2P 30 27.5 6
 # lna_comb
-sz M3    10   0.15 30
+sz M3    10   0.15 35
 sz M4    8    0.15 2
 sz RG3   20.6
 sz RG4   20.6
 sz RS3   4.11
 sz RS4   10.4
-sz RD3   1.46
-sz RD4   1.46
+sz RD3   0.95
+sz RD4   0.95
 sz CC3   30 25 2
 sz CC4   30 25 2
 sz CX2   30 30 22
@@ -44,18 +39,18 @@ sz CX1   30 33 3
 sz CT3   30 30 8
 sz CT4   30 33 2
 # lna_trim
-sz MS3B  5    0.15 7
-sz MU3B  15   0.5  7
-sz MS30  5    0.15 1
-sz MU30  15   0.5  1
-sz MS31  5    0.15 2
-sz MU31  15   0.5  2
-sz MS32  5    0.15 4
-sz MU32  15   0.5  4
-sz MS33  5    0.15 8
-sz MU33  15   0.5  8
-sz MS4B  0.7  0.15 7
-sz MU4B  2    0.5  7
+sz MS3B  0.6  0.15 40
+sz MU3B  2    0.5  40
+sz MS30  0.6  0.15 10
+sz MU30  2    0.5  10
+sz MS31  0.6  0.15 20
+sz MU31  2    0.5  20
+sz MS32  0.6  0.15 40
+sz MU32  2    0.5  40
+sz MS33  0.6  0.15 80
+sz MU33  2    0.5  80
+sz MS4B  0.7  0.15 5
+sz MU4B  2    0.5  5
 sz MS40  0.7  0.15 1
 sz MU40  2    0.5  1
 sz MS41  0.7  0.15 2
@@ -65,19 +60,26 @@ sz MU42  2    0.5  4
 sz MS43  0.7  0.15 8
 sz MU43  2    0.5  8
 # lna_mirror
-sz MN0   4.5  0.5  1
-sz MN1   4.5  0.5  1
+sz MN0   2    0.5  2
+sz MN1   2    0.5  2
 sz MN1C  6    0.15 1
 sz MP0   8    1    2
 sz MP1   19   1    2
-sz MP2   8.25 1    2
+sz MP2   9.7  1    2
 sz MCR1  5    0.15 1
 sz MR1   10   0.15 1
 sz MR2   10   0.15 1
-sz MP2F  8.25 1    10
+sz MP2F  9.7  1    10
 sz MSF2  4    0.15 1
 sz MR2F  10   0.15 5
 sz MSR2  4    0.15 1
+sz MNP   2    0.5  4
+sz MRP   10   0.15 1
+sz MNPF  2    0.5  20
+sz MSNP  4    0.15 1
+sz MRPF  10   0.15 5
+sz MSRP  4    0.15 1
+sz MPUP  1    0.15 1
 sz RCAS  19.5
 sz MNC   6    0.5  1
 sz CCAS  30 30 1
@@ -89,9 +91,7 @@ sz MPDS  1    0.15 1
 # MIM units stacked in columns of this many
 set MIMROWS 4
 
-# ---------------------------------------------------------------------------------------
-# Drawing helpers (um; the grid is 5 nm)
-# ---------------------------------------------------------------------------------------
+# DRAWING HELPERS
 proc g {v} { return [format %.3fum [expr {round($v * 200.0) / 200.0}]] }
 proc bx {x1 y1 x2 y2} { box [g $x1] [g $y1] [g $x2] [g $y2] }
 proc rect {layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint $layer }
@@ -101,7 +101,7 @@ proc cbox {x y s} {
     bx [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# via stack from m1 or m2 up to a metal4 pad, and a pin of NET there for the given band
+# via stack to a metal4 pin
 proc pin {from x y net {band dev}} {
     if {$from eq "m1"} { cbox $x $y 0.26; sky130::via1_draw }
     rect m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
@@ -119,7 +119,7 @@ set YTOP 0.0
 set pins {}
 set rails {}
 
-# the rail under a run of devices: metal1 on the guard rings' lower sides
+# substrate rails
 proc rail_start {net} { set ::RAILNET $net; set ::RAILX $::X }
 proc rail_end {} {
     railtap
@@ -130,9 +130,9 @@ proc railtap {} {
     set ::X [expr {$::X + 2.1}]
 }
 
-# MOS with its own guard ring. Fingers' drains rise on metal2 to a strip above the device,
-# sources fall to a strip on the rail (joined to the rail by vias when the source is the
-# rail's net); the gate contacts are joined by metal1 rows above and below the fingers.
+# MOS in its own guard ring
+# The generator puts the gate contacts of a multi-finger nfet under L 0.26 alternately at
+# the top and the bottom, so both gate rows are strapped on every device.
 proc mos {name type w l nf d gnet s {gpin 1}} {
     global X ROWY
     set xl [expr {$X + 1.5}]
@@ -146,7 +146,7 @@ proc mos {name type w l nf d gnet s {gpin 1}} {
     set yt [expr {$ROWY + $fh}]
     set p [expr {($fw - 1.14) / $nf}]
     set x0 [expr {$xl + 0.57}]
-    # gate rows and the joint on the left
+    # gate straps
     set ph [expr {$l / 2.0 - 0.02}]
     if {$ph < 0.145} { set ph 0.145 }
     set xge [expr {$x0 + ($nf - 0.5) * $p + $ph}]
@@ -157,6 +157,8 @@ proc mos {name type w l nf d gnet s {gpin 1}} {
     rect m1 $xg [expr {$ROWY + 0.395}] [expr {$xg + 0.3}] [expr {$yt - 0.395}]
     if {$gpin} { pin m1 [expr {$xl - 0.75}] $yc $gnet }
     # drain and source combs
+    # Metal1 is widened to the via and runs 0.03 past it, because a via1 on a thin finger
+    # fails via.5a otherwise.
     set xd [expr {$xl + $fw + 0.9}]
     set xs [expr {$xd + 1.2}]
     set srail [expr {$s eq $::RAILNET}]
@@ -188,28 +190,25 @@ proc mos {name type w l nf d gnet s {gpin 1}} {
     top [expr {$yt + 1.05}]
 }
 
-# pieces of one half of a common-centroid device: even fingers split in two, an odd finger
-# split into two half-width fingers, so that every device is mirrored about the group's axis
-proc halves {name} {
-    lassign $::SZ($name) w l nf
-    set out {}
-    if {$nf / 2 > 0} { lappend out [list [expr {$nf / 2}] $w] }
-    if {$nf % 2} { lappend out [list 1 [expr {$w / 2.0}]] }
-    return $out
-}
-# a group mirrored about its axis: LIST holds {name d s} from the outside in, CENTER (a
-# script) draws what stands on the axis; with SHARE one metal1 line joins all the gates
-proc ccgroup {list gnet {center {}} {share 0}} {
-    set seq {}
-    foreach it $list { foreach pc [halves [lindex $it 0]] { lappend seq [concat $it $pc] } }
-    set rev {}
-    foreach it $seq { set rev [linsert $rev 0 $it] }
+# A group mirrored about its axis. LIST holds {name d s} from the outside in, and each side
+# gets half of every device's fingers. An odd finger is drawn whole on the axis, after the
+# CENTER script, because a half-width finger has another threshold. With SHARE one metal1
+# line joins all the gates.
+proc ccgroup {type list gnet {center {}} {share 0}} {
+    set side {}
+    set axis {}
+    foreach it $list {
+        set nf [lindex $::SZ([lindex $it 0]) 2]
+        if {$nf / 2 > 0} { lappend side [concat $it [expr {$nf / 2}]] }
+        if {$nf % 2} { lappend axis [concat $it 1] }
+    }
     set x1 $::X
     set i 0
-    foreach it [concat $seq [list CENTER] $rev] {
+    foreach it [concat $side [list CENTER] $axis [lreverse $side]] {
         if {$it eq "CENTER"} { uplevel #0 $center; continue }
-        lassign $it name d s nf w
-        mos ${name}_$i nfet_01v8 $w [lindex $::SZ($name) 1] $nf $d $gnet $s [expr {!$share || $i == 0}]
+        lassign $it name d s nf
+        lassign $::SZ($name) w l
+        mos ${name}_$i $type $w $l $nf $d $gnet $s [expr {!$share || $i == 0}]
         incr i
     }
     if {$share} { rect m1 [expr {$x1 + 0.6}] [expr {$::ROWY + 0.395}] $::X [expr {$::ROWY + 0.625}] }
@@ -219,7 +218,7 @@ proc dev {name type d gnet s} {
     mos $name $type $w $l $nf $d $gnet $s
 }
 
-# high-po resistor with its own guard ring on the rail
+# high-po strip in its own guard ring
 proc res1 {name type n1 n2} {
     global X ROWY
     bx [expr {$X + 1.0}] $ROWY [expr {$X + 1.0}] $ROWY
@@ -235,7 +234,7 @@ proc res1 {name type n1 n2} {
     set X [expr {$xc + 2.7}]
     top [expr {$e / 200.0}]
 }
-# a row of 5.73 um strips in one tap ring; LIST holds {instance L n1 n2}
+# 5.73 um strips in one tap ring, LIST of {instance L n1 n2}
 proc resrow {list} {
     global X ROWY
     set x1 [expr {$X + 1.0}]
@@ -264,61 +263,87 @@ proc resrow {list} {
     top $yr
 }
 
-# ---------------------------------------------------------------------------------------
-# The device row
-# ---------------------------------------------------------------------------------------
+# DEVICE ROW
 file mkdir build/layout
 cd build/layout
 load lna_core
 
+# CS stage
 rail_start VSS
-# M2 with its replica MR2 on the axis between its halves: the mirror ratio sets M2's current
-ccgroup {{M2 Y VSS}} G2 {dev MR2 nfet_01v8 VBCS VBCS VSS}
+# M2 split about its replica MR2, because the mirror ratio sets M2's current
+ccgroup nfet_01v8 {{M2 Y VSS}} G2 {dev MR2 nfet_01v8 VBCS VBCS VSS}
 dev MPD2 nfet_01v8 G2 EN_B VSS
 dev MFC2 nfet_01v8 VBCS FC G2
 res1 RB2 0p69 G2 VBCS
-railtap
-# M1 with its replica MR1 on the axis between its halves: the mirror ratio sets M1's current
-ccgroup {{M1 D1 RFIN}} G1 {dev MR1 nfet_01v8 DR1 VBCG VSS}
+dev MFC2P nfet_01v8 VBCP FC G2P
+res1 RBP 0p69 G2P VBCP
+rail_end
+set X [expr {$X + 2.0}]
+rail_start VDD
+# M2P split about its replica MRP, because that ratio sets M2P's share of M2's current
+ccgroup pfet_01v8 {{M2P Y VDD}} G2P {dev MRP pfet_01v8 VBCP VBCP VDD}
+dev MPU2P pfet_01v8 G2P EN VDD
+rail_end
+set X [expr {$X + 2.0}]
+
+# CG stage
+rail_start VSS
+# M1 split about its replica MR1, because the mirror ratio sets M1's current
+ccgroup nfet_01v8 {{M1 D1 RFIN}} G1 {dev MR1 nfet_01v8 DR1 VBCG VSS}
 dev MC1 nfet_01v8 X ICAS D1
 dev MPD1 nfet_01v8 G1 EN_B VSS
 dev MFC1 nfet_01v8 VBCG FC G1
 res1 RF1 0p69 G1 VBCG
 railtap
-# RL1 against RS4 and RL2 against RS3 set the noise-cancellation condition: interdigitated
-# strips with a dummy at each end of the row, so that both see the same etch and gradient;
-# RL2 and RS3 run A B A A B A, which puts both centroids on the row's middle
+
+# Loads and source resistors
+# RL1 against RS4 and RL2 against RS3 set the noise-cancellation condition, so each pair is
+# interdigitated with a dummy strip at both ends. RS3 stands on both sides of RL2, which puts
+# the two centroids together.
 set l1 [lindex $SZ(RL1) 0]; set l4 [lindex $SZ(RS4) 0]
 resrow [list [list RDM1 $l1 VSS VSS] [list RL1 $l1 X VDD] [list RS4 $l4 T4 S4] [list RDM2 $l4 VSS VSS]]
 set l2 [lindex $SZ(RL2) 0]; set l3 [lindex $SZ(RS3) 0]
-resrow [list [list RDM3 $l2 VSS VSS] [list RL2A $l2 Y VDD] [list RS3A $l3 T3 S3] [list RL2B $l2 Y VDD] \
-    [list RL2C $l2 Y VDD] [list RS3B $l3 T3 S3] [list RL2D $l2 Y VDD] [list RDM4 $l2 VSS VSS]]
-# the two output loads alternate, so that OUTP and OUTN stay balanced
+resrow [list [list RDM3 $l3 VSS VSS] [list RS3A $l3 T3 S3] [list RL2 $l2 Y VDD] \
+    [list RS3B $l3 T3 S3] [list RDM4 $l3 VSS VSS]]
+# output loads alternated to keep OUTP and OUTN balanced
 set ld3 [lindex $SZ(RD3) 0]; set ld4 [lindex $SZ(RD4) 0]
 resrow [list [list RD3A $ld3 OUTN VDD] [list RD4A $ld4 OUTP VDD] [list RD3B $ld3 OUTN VDD] \
     [list RD4B $ld4 OUTP VDD] [list RD3C $ld3 OUTN VDD] [list RD4C $ld4 OUTP VDD]]
 railtap
+
+# Combiner
 dev M3 nfet_01v8 OUTN G3 S3
 dev M4 nfet_01v8 OUTP G4 S4
 res1 RG3 0p69 G3 VDD
 res1 RG4 0p69 G4 VDD
 railtap
+
+# Trim switches
 foreach b {B 0 1 2 3} gate {EN TR0 TR1 TR2 TR3} {
     dev MS3$b nfet_01v8 T3 $gate D3$b
     dev MS4$b nfet_01v8 T4 $gate D4$b
 }
 railtap
-# Trim DAC unit sinks of T3 and T4 with their reference MN0, all gated by VNT = IREF: one
-# row mirrored about MN0, so that every unit shares MN0's centroid and the steps track it
-ccgroup {{MU33 D33 VSS} {MU43 D43 VSS} {MU32 D32 VSS} {MU42 D42 VSS} {MU31 D31 VSS} {MU41 D41 VSS}
-    {MU3B D3B VSS} {MU4B D4B VSS} {MU30 D30 VSS} {MU40 D40 VSS} {MN0 IREF VSS}} IREF {} 1
+
+# Trim sinks and IREF mirrors
+# The finger ratios to the diode MN0 set the tail currents (MU*) and the replica currents
+# (MNP, MN1), so all of them are 2/0.5 fingers in one row mirrored about MN0. The odd fingers
+# of MU4B and MU40 stand side by side on the axis, which leaves MU40 2.8 um and MU4B 0.6 um
+# off the common centroid.
+ccgroup nfet_01v8 {{MU33 D33 VSS} {MU43 D43 VSS} {MU32 D32 VSS} {MU42 D42 VSS} {MU31 D31 VSS}
+    {MU41 D41 VSS} {MU3B D3B VSS} {MU4B D4B VSS} {MU30 D30 VSS} {MU40 D40 VSS} {MN1 DN1 VSS}
+    {MNP VBCP VSS} {MN0 IREF VSS}} IREF {} 1
 railtap
-dev MN1 nfet_01v8 DN1 IREF VSS
+
+# Mirror
 dev MN1C nfet_01v8 VP ICAS DN1
 dev MCR1 nfet_01v8 VBCG ICAS DR1
 dev MSF2 nfet_01v8 NF2 FC VBCS
 dev MR2F nfet_01v8 NR2 VBCS VSS
 dev MSR2 nfet_01v8 VBCS FC NR2
+dev MNPF nfet_01v8 NFP IREF VSS
+dev MSNP nfet_01v8 VBCP FC NFP
+dev MSRP nfet_01v8 NRP FC VBCP
 dev MNC nfet_01v8 NCAS NCAS VSS
 dev MPDC nfet_01v8 ICAS EN_B VSS
 dev MPDN nfet_01v8 IREF EN_B VSS
@@ -332,6 +357,8 @@ dev MP0 pfet_01v8 VP VP VDD
 dev MP1 pfet_01v8 VBCG VP VDD
 dev MP2 pfet_01v8 VBCS VP VDD
 dev MP2F pfet_01v8 NF2 VP VDD
+dev MRPF pfet_01v8 NRP NRP VDD
+dev MPUP pfet_01v8 VBCP EN VDD
 dev MPDP pfet_01v8 VP EN VDD
 rail_end
 set XROW $X
@@ -341,12 +368,12 @@ foreach r $rails {
     rect m1 $x1 [expr {$ROWY - 0.6}] $x2 [expr {$ROWY + 0.15}]
 }
 
-# ---------------------------------------------------------------------------------------
-# Tracks: device band (bottom to top), then the MIM band. Quiet nets stand between the RF ones.
-# ---------------------------------------------------------------------------------------
-set DEVNETS {VSS D3B OUTP D30 OUTN D31 D32 D33 D4B D40 D41 D42 D43 D1 DR1 DN1 VP NF2 NR2 NCAS
-    EN TR0 TR1 TR2 TR3 EN_B FC IREF VBCG VBCS VDD ICAS G1 RFIN G2 X G3 Y G4 S3 T3 S4 T4}
-set MIMNETS {VSS ICAS G1 RFIN G2 X G3 Y G4 S3 T3 S4 T4}
+# TRACKS
+# One metal3 track a net in the device band, bottom to top, then in the MIM band. Quiet nets
+# stand between the RF ones where the order allows.
+set DEVNETS {VSS D3B OUTP D30 OUTN D31 D32 D33 D4B D40 D41 D42 D43 D1 DR1 DN1 VP NF2 NR2 NFP NRP
+    NCAS EN TR0 TR1 TR2 TR3 EN_B FC IREF VBCG VBCS VBCP VDD ICAS G1 RFIN G2 G2P X G3 Y G4 S3 T3 S4 T4}
+set MIMNETS {VSS ICAS G1 RFIN G2 G2P X G3 Y G4 S3 T3 S4 T4}
 proc tw {net} { if {$net in {VSS VDD}} { return 2.0 } else { return 0.6 } }
 set y [expr {$YTOP + 3.0}]
 foreach n $DEVNETS { set y [expr {$y + [tw $n] / 2.0}]; set TY(dev,$n) $y; set y [expr {$y + [tw $n] / 2.0 + 0.9}] }
@@ -354,10 +381,9 @@ set y [expr {$y + 2.0}]
 foreach n $MIMNETS { set y [expr {$y + [tw $n] / 2.0}]; set TY(mim,$n) $y; set y [expr {$y + [tw $n] / 2.0 + 0.9}] }
 set SHELFY [expr {$y + 4.0}]
 
-# ---------------------------------------------------------------------------------------
-# MIM shelf: each capacitor an array of equal units in columns of MIMROWS; every column's
-# top plate and bottom plate drop on metal4 to the MIM band
-# ---------------------------------------------------------------------------------------
+# MIM SHELF
+# The generator keeps the FIXED_BBOX of an array's last unit only, so an array is placed by
+# its selection box. It also caps L at 30 um unless lmax is raised.
 set MX 0.0
 proc mim {name topnet botnet} {
     lassign $::SZ($name) w l n
@@ -387,50 +413,56 @@ proc mim {name topnet botnet} {
         incr k
     }
 }
+# in the order of the device row, X and Y pairs side by side
 mim CIN2 G2 RFIN
+mim CIN2P G2P RFIN
 mim CG1 G1 VSS
-mim CX2 S3 Y
 mim CX1 S4 X
 mim CC3 G3 X
 mim CC4 G4 Y
+mim CX2 S3 Y
 mim CT3 T3 VSS
 mim CT4 T4 VSS
 mim CCAS ICAS VSS
 
-# ---------------------------------------------------------------------------------------
-# Drops, jumpers and tracks
-# ---------------------------------------------------------------------------------------
+# DROPS, JUMPERS AND TRACKS
+set FAIL 0
 set segs {}
 foreach p $pins {
     lassign $p net x y band
     if {![info exists TY($band,$net)]} { puts stderr "LAYOUT ERROR: no $band track for $net"; set FAIL 1; continue }
     lappend segs [list $net $x $y $TY($band,$net)]
 }
-proc clash {net x y1 y2} {
+proc clash {net x y1 y2 {own 0}} {
     if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
     foreach s $::segs {
         lassign $s n sx sa sb
-        if {$n eq $net || abs($sx - $x) > 1.15} continue
+        if {($n eq $net && !$own) || abs($sx - $x) > 1.15} continue
         if {$sa > $sb} { lassign [list $sa $sb] sb sa }
         if {$sa < $y2 + 0.6 && $sb > $y1 - 0.6} { return "$n at $sx" }
     }
     return ""
 }
-set FAIL 0
 set n [llength $segs]
 for {set i 0} {$i < $n} {incr i} {
     lassign [lindex $segs $i] net x y1 y2
     set c [clash $net $x $y1 $y2]
     if {$c ne ""} { puts stderr "LAYOUT ERROR: drop of $net at $x meets $c"; set FAIL 1 }
 }
-# one jumper a net that has both tracks, at the nearest free column to its MIM pins
+# one jumper a net that has both tracks
+# The jumper stands where the net's two tracks overlap, or in the gap between them, so that
+# neither track runs further than it must. It keeps clear of its own net's drops too, because
+# two via3 a few nm apart break via3.2.
 foreach net $MIMNETS {
-    set xs {}
-    foreach p $pins { if {[lindex $p 0] eq $net && [lindex $p 3] eq "mim"} { lappend xs [lindex $p 1] } }
-    set x0 [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set xs(dev) {}
+    set xs(mim) {}
+    foreach p $pins { if {[lindex $p 0] eq $net} { lappend xs([lindex $p 3]) [lindex $p 1] } }
+    set lo [expr {max([tcl::mathfunc::min {*}$xs(dev)], [tcl::mathfunc::min {*}$xs(mim)])}]
+    set hi [expr {min([tcl::mathfunc::max {*}$xs(dev)], [tcl::mathfunc::max {*}$xs(mim)])}]
+    set x0 [expr {($lo + $hi) / 2.0}]
     for {set k 0} {$k < 2000} {incr k} {
         set x [expr {$x0 + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * 0.6}]
-        if {$x > 1.0 && [clash $net $x $TY(dev,$net) $TY(mim,$net)] eq ""} break
+        if {$x > 1.0 && [clash $net $x $TY(dev,$net) $TY(mim,$net) 1] eq ""} break
     }
     lappend segs [list $net $x $TY(dev,$net) $TY(mim,$net)]
 }
@@ -459,9 +491,8 @@ foreach key [array names XS] {
     set XL($key) $x1
 }
 
-# ---------------------------------------------------------------------------------------
-# Ports in order, and the inner nets that benches probe, labelled on their metal3 tracks
-# ---------------------------------------------------------------------------------------
+# PORTS
+# The inner nets that benches probe are labelled after the ports.
 set idx 1
 foreach net {VDD VSS RFIN OUTP OUTN IREF ICAS EN EN_B FC TR0 TR1 TR2 TR3 X Y T3 T4} {
     set x [expr {$XL(dev,$net) + 0.3}]
