@@ -112,7 +112,7 @@ cases with hand calculation and reduced ngspice decks of its own.
        high resistors and capacitors, 85 C and 1.62 V.
      - high
      - Corner ss_hot added. A pfet shares the current of M2 (current reuse), the combiner runs
-       stronger and RD is 31 ohm. The attempts are in the failure notes.
+       stronger and RD is 32 ohm. The attempts are in the failure notes.
      - row nf_max at five corners, doc/records/crossings.txt
    * - 16
      - Gain after a 27 C trim with fast devices, low resistors and capacitors, -40 C and 1.98 V:
@@ -140,7 +140,7 @@ cases with hand calculation and reduced ngspice decks of its own.
      - S11 at 1.0 GHz with the gate capacitance of M2P added to RFIN: -7.9 dB at tt in the
        reviewer's reduced deck, -6.7 dB with wire loads and bottom plates.
      - high
-     - M2 went from 1400 to 900 um, CIN2P is 10 pF, and the choke went from 38 to 31 nH. The
+     - M2 went from 1400 to 900 um, CIN2P is 10 pF, and the choke went from 38 to 26 nH. The
        reduced deck held ideal gate biases and a lumped load at X. The sp bench runs the whole
        macro.
      - row s11_max at five corners on the extracted core, doc/records/crossings.txt

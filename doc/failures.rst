@@ -141,3 +141,13 @@ Noise bench blind on the extracted core
    that removes the MIM units of CX1 and CX2 from a copy of the netlist by the nets that they
    join, with the fringe capacitance between the same two nets that Magic extracts beside them
    (1.8 pF between S3 and Y).
+
+S11 and gain_min missed on the first extraction of the current-reuse core
+   The drawn core put 254 fF from RFIN to VSS, mostly the bottom plates of CIN2 and CIN2P,
+   against the 110 fF of the estimate, and 571 fF on Y against 431 fF. On the extracted core at
+   ss_cold, S11 reached -7.9 dB at 1.0 GHz and the gain at 1.0 GHz 9.97 dB (scratch runs of the
+   trim procedure on the extracted netlist). The choke went from 31 to 26 nH, M3 from 350 back
+   to 300 um, which takes capacitance off X, RD from 31 to 32 ohm, and the trim target from 12.3
+   to 12.45 dB, so that slow silicon trims one code higher. The same scratch runs, with M3 and
+   RD edited into the extracted netlist, then gave -8.47 dB and 10.23 dB there. The README has
+   the figures of the layout drawn with these sizes.

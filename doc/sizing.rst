@@ -56,12 +56,12 @@ RL1                650 ohm     0.8 V drop at tt
 RS4                650 ohm     GX' = 3.1 mS
 RL2                520 ohm     1.3 mA, Y at 1.14 V
 RS3                150 ohm     GY' = 17.7 mS with the output conductance of M2 and M2P
-M3                 350/0.15    2.3 mA at code 8, gm3 35 mS
+M3                 300/0.15    2.3 mA at code 8, gm3 33 mS
 M4                 16/0.15     0.26 mA at code 8
 CX2                40 pF       13 ohm at 0.3 GHz, well under 1/gm3 and RS3/5
 CX1                6 pF        88 ohm at 0.3 GHz, under RS4/5 = 130 ohm
 CT3, CT4           14.5, 4 pF  tail bypass
-RD3, RD4           31 ohm      12.4 dB at code 8 at tt
+RD3, RD4           32 ohm      12.3 dB at code 8 at tt
 =================  ==========  ==================================================
 
 GY' stands about 10% below gm2 Rs GX'. The residual M1 noise is lowest there at 1 GHz, where
@@ -81,8 +81,8 @@ against a saturation voltage of at most 0.27 V. The pfet replica MRP sits at its
 the width ratio of 70.
 
 The pfet M2P adds input capacitance, about 0.6 pF and its Miller part. M2 went from 1400 to
-900 um to make room for it, CIN2P stays at 10 pF, and the choke went from 38 to 31 nH to centre
-the match again.
+900 um to make room for it, CIN2P stays at 10 pF, and the choke went from 38 to 26 nH to centre
+the match again with the extracted capacitance of RFIN (254 fF to VSS).
 
 M2 has no cascode. A cascode on M2 held its current to half the supply sensitivity, but added
 0.3 dB of NF at 1 GHz. The M2 replica sits at VGS while M2 sits near 1.1 V, and the pfet that feeds
@@ -105,6 +105,6 @@ Output load
 -----------
 
 At a fixed gain G the output resistors add F - 1 = 8 RD' / (G^2 Rs), so RD' wants to be small and
-the stage-1 transconductance large. RD is 31 ohm, so RD' is 30 ohm with half of the 2 kohm mixer
+the stage-1 transconductance large. RD is 32 ohm, so RD' is 31 ohm with half of the 2 kohm mixer
 resistance. Unequal RD3 and RD4 were tried and rejected, because the noise of M3 and M4 reaches the
 outputs partly as common mode only while the two loads are equal.

@@ -10,9 +10,9 @@ from dunwakelna.noise import max_noise_figure
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-# Slow silicon loses about 1 dB from 27 C and 1.8 V to -40 C and 1.62 V, while fast silicon
-# hardly moves, so the target sits 0.3 dB above 12 dB to centre the three process corners.
-TARGET_DB = 12.3
+# Slow silicon loses about 1.2 dB from 27 C and 1.8 V to -40 C and 1.62 V, while fast silicon
+# gains up to 0.5 dB, so the target sits 0.45 dB above 12 dB to centre the five corners.
+TARGET_DB = 12.45
 MID_BAND = 0.65e9
 CODES = range(16)
 

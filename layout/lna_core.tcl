@@ -24,14 +24,14 @@ sz MFC2P 4    0.15 1
 sz RBP   9.73
 sz CIN2P 30 27.5 6
 # lna_comb
-sz M3    10   0.15 35
+sz M3    10   0.15 30
 sz M4    8    0.15 2
 sz RG3   20.6
 sz RG4   20.6
 sz RS3   4.11
 sz RS4   10.4
-sz RD3   0.95
-sz RD4   0.95
+sz RD3   0.98
+sz RD4   0.98
 sz CC3   30 25 2
 sz CC4   30 25 2
 sz CX2   30 30 22
