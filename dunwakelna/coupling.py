@@ -1,10 +1,7 @@
 import os
-import re
-import subprocess
-import sys
 from pathlib import Path
 
-from dunwakelna.data import MeasurementError
+from dunwakelna.data import MeasurementError, run
 from dunwakelna.noise import max_noise_figure
 from dunwakelna.trim import simulate
 
@@ -64,7 +61,7 @@ def without_coupling(text):
     return "\n".join(kept) + "\n", removed
 
 
-def main():
+def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     temp = float(os.environ["SIGNOFF_TEMP"])
@@ -83,8 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, subprocess.TimeoutExpired, KeyError, ValueError, OSError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

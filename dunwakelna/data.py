@@ -149,7 +149,7 @@ def figure_line(name, value):
 def run(main, argv=None):
     try:
         status = main(argv)
-    except MeasurementError as error:
+    except (MeasurementError, OSError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         status = 1
     sys.exit(status or 0)

@@ -2,10 +2,9 @@ import math
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
-from dunwakelna.data import MeasurementError
+from dunwakelna.data import MeasurementError, run
 from dunwakelna.noise import max_noise_figure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -79,7 +78,10 @@ def simulate(folder, name, body, netlist=None):
     text = f"* {name}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n" + CIRCUIT.format(
         netlist=netlist or os.environ["SIGNOFF_NETLIST"], kit_cells=KIT_CELLS, root=ROOT) + body + ".end\n"
     deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"ngspice did not finish {deck} within 30 minutes") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     errors = [line for line in log.splitlines() if re.match(r"\s*(Error|ERROR|error:)", line)]
@@ -112,7 +114,7 @@ def pick_code(gains, target=TARGET_DB):
     return min(CODES, key=lambda step: (abs(gains[step] - target), step))
 
 
-def main():
+def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     search = values(simulate(folder, "search", SEARCH.format(codes=" ".join(map(str, CODES)), mid_band=MID_BAND)), "search")
@@ -135,8 +137,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, subprocess.TimeoutExpired, KeyError, ValueError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)
