@@ -53,5 +53,6 @@ the cascode line VCAS comes from a second bias output ICAS.
 
 With EN low every path from VDD to VSS is cut: the bias core and its outputs are railed off, the
 gate lines of M1, M2, the replicas, the tails and VCAS are pulled to VSS, the gate line of M2P
-and its replica are pulled to VDD, and the M3 and M4 gates sit at VDD with their tails off. The supply current with PD high is 0.11 uA at ff_hot (supply
-bench, in the README's run).
+and its replica are pulled to VDD, and the M3 and M4 gates sit at VDD with their tails off. The
+supply current with PD high is 0.11 uA at ff_hot (supply bench on the extracted core, in the
+README's run).
