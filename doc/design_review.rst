@@ -126,9 +126,10 @@ cases with hand calculation and reduced ngspice decks of its own.
        follows its drain voltage and its drain follows VDD.
      - medium
      - None in this release. A cascode on M2 cost NF or left M2 in triode at ss_cold, and a longer
-       M2 cost NF (failure notes). The window holds at the five corners.
-     - rows gain_trimmed and gain_min at ss_cold and ff_cold, both supply ends in
-       doc/records/crossings.txt
+       M2 cost NF (failure notes). The window holds at the five corners, and three crossings at
+       85 C and 1.98 V miss it by up to 0.28 dB (pending).
+     - rows gain_trimmed and gain_min at ss_cold and ff_cold, row gain_trimmed_high_supply_hot,
+       both supply ends in doc/records/crossings.txt
    * - 18
      - Gain falls 1.2 to 1.5 dB from 0.4 to 1.0 GHz, so gain_min had 0.07 dB of margin at
        ss_cold. The X node, loaded by the gate of M3 through CC3, has its pole near 1.3 GHz.

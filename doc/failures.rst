@@ -151,3 +151,18 @@ S11 and gain_min missed on the first extraction of the current-reuse core
    to 12.45 dB, so that slow silicon trims one code higher. The same scratch runs, with M3 and
    RD edited into the extracted netlist, then gave -8.47 dB and 10.23 dB there. The README has
    the figures of the layout drawn with these sizes.
+
+Trimmed gain above its window at 85 C and 1.98 V
+   The crossings of ``make records`` (doc/records/crossings.txt, on the extracted core) leave
+   the trimmed gain at 13.28 dB with slow devices and high resistors and capacitors, 13.06 dB with
+   slow devices and low ones, and 13.08 dB with fast devices and high ones, each at 85 C and
+   1.98 V. The cause is the supply sensitivity of the entry on ff_cold, and its three attempts
+   stand for these cases too. Not fixed: the first case is row gain_trimmed_high_supply_hot, and
+   all three stand in the pending list.
+
+One mismatch sample above the NF limit at ss_hot
+   The 30-sample mismatch run at ss_hot (doc/records/mismatch_ss_hot.txt, on the extracted core)
+   gives NF from 4.32 to 4.51 dB, so sample 24 misses 4.5 dB by 0.01 dB. The nominal NF there is
+   4.38 dB, which leaves too little room for the spread of the current-reuse stage. What-if edits
+   of the extracted netlist (M2 at 80 or 85 fingers, RD longer) moved it by no more than 0.02 dB.
+   Not fixed. It stands in the pending list.

@@ -67,7 +67,11 @@ not met or not built yet, and stand in `signoff/pending` with their reasons.
 
 `make records` reruns the trim ends at the five corners, every bench at the twelve crossings
 that no corner holds (doc/records/crossings.toml), and the mismatch rows at ss_hot, into
-`doc/records/`.
+`doc/records/`. In the last records every binding row holds at the crossings except the gain
+after trim at 85 C and 1.98 V, which reaches 13.28 dB with slow devices and high resistors and
+capacitors (row gain_trimmed_high_supply_hot, pending) and about 13.07 dB with the passives
+crossed. At ss_hot one mismatch sample of 30 reads NF 4.51 dB against 4.5 dB. These stand in
+`signoff/pending` too. The code-0 and code-15 ends keep S11 at -8.28 dB or better and K above 36.
 
 The layout of lna_core is drawn by `layout/lna_core.tcl` with the kit's Magic device generators,
 968 by 258 um. `signoff run signoff/lna_core.toml` checks its DRC in KLayout and Magic, its LVS
