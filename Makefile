@@ -44,10 +44,11 @@ sim: all deps
 
 # records too long for CI: the trim ends at the corners, the crossings that no corner holds, and
 # the mismatch run at the corner of the highest NF
-CROSSINGS := ss_cold_hi,ss_hot_hi,ff_cold_lo,ff_hot_lo,ssl_cold_lo,ssl_cold_hi,ssl_hot_lo,ssl_hot_hi,ffh_cold_lo,ffh_cold_hi,ffh_hot_lo,ffh_hot_hi
+CROSSINGS := $(shell python3 -c 'import tomllib; print(",".join(corner["name"] for corner in tomllib.load(open("doc/records/crossings.toml", "rb"))["corner"]))')
 CORES := $(shell nproc)
 
 records: all deps
+	@test -n "$(CROSSINGS)" || { echo "no [[corner]] read from doc/records/crossings.toml" >&2; exit 1; }
 	scripts/record.sh doc/records/trim_ends.txt "$(SIM_CONFIG) sp noise --corner ss_cold,ff_hot,ss_hot,ff_cold --at code=0,15 --samples 0 -j $(CORES)"
 	scripts/record.sh doc/records/crossings.txt "doc/records/crossings.toml $(SIM_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CORES)"
 	scripts/record.sh doc/records/mismatch_ss_hot.txt "$(SIM_CONFIG) trim --corner ss_hot --samples 30 -j $(CORES)"
@@ -74,11 +75,10 @@ build/layout/lna_core.gds build/layout/lna_core.mag &: layout/lna_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lna_core.tcl </dev/null >build/layout.log 2>&1
 	@test -s build/layout/lna_core.gds || { grep 'LAYOUT ERROR' build/layout.log; exit 1; }
 
-# the schematic for LVS: the drawn blocks and lna_core without its ideal wire-load capacitors
+# the schematic for LVS: the drawn blocks under lna_core, in one file
 build/lvs/lna_core.spice: spice/lna_core.spice $(LAYOUT_BLOCKS:%=build/xschem/%.spice)
 	@mkdir -p build/lvs
-	cat $(LAYOUT_BLOCKS:%=build/xschem/%.spice) >$@.tmp
-	sed -e '/^[cC]/d' spice/lna_core.spice >>$@.tmp
+	cat $(LAYOUT_BLOCKS:%=build/xschem/%.spice) spice/lna_core.spice >$@.tmp
 	mv $@.tmp $@
 
 layout-png: doc/lna_core_layout.png
