@@ -102,7 +102,7 @@ packages and builds the netlists first.
 `lna_ctrl` with Yosys onto sky130_fd_sc_hd, then converts the gate netlist into
 `build/logic/lna_ctrl.spice`. CI
 (`.ci/run`) builds, runs `make check` and then `signoff run` on each configuration in `signoff/`.
-The whole of `.ci/run` took 529 s of wall time on 8 cores, in a clean clone with an empty HOME.
+The whole of `.ci/run` took 419 s of wall time on 8 cores, in a clean clone with an empty HOME.
 
 The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Yosys with read_slang, the sky130A PDK
 under `$PDK_ROOT`, and Python 3 with numpy, scikit-rf and pytest.
