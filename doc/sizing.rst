@@ -56,12 +56,12 @@ RL1                650 ohm     0.8 V drop at tt
 RS4                650 ohm     GX' = 3.1 mS
 RL2                520 ohm     1.3 mA, Y at 1.14 V
 RS3                150 ohm     GY' = 17.7 mS with the output conductance of M2 and M2P
-M3                 300/0.15    2.3 mA at code 8, gm3 33 mS
+M3                 300/0.15    2.3 mA at code 8, gm3 34 mS
 M4                 16/0.15     0.26 mA at code 8
 CX2                40 pF       13 ohm at 0.3 GHz, well under 1/gm3 and RS3/5
 CX1                6 pF        88 ohm at 0.3 GHz, under RS4/5 = 130 ohm
 CT3, CT4           14.5, 4 pF  tail bypass
-RD3, RD4           32 ohm      12.3 dB at code 8 at tt
+RD3, RD4           32 ohm      12.4 dB at code 8 at tt
 =================  ==========  ==================================================
 
 GY' stands about 10% below gm2 Rs GX'. The residual M1 noise is lowest there at 1 GHz, where

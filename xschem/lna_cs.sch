@@ -16,7 +16,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=Y}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=G2}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {nfet half of the CS stage, 5.7 mA at tt, 90 fingers as MR2} -60 50 0 0 0.2 0.2 {}
+T {nfet half of the CS stage, 5.7 mA at tt, 90 fingers of MR2's width} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 320 0 0 0 {name=RL2 L=7.75 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l6 lab=Y}
@@ -30,7 +30,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 0 220 0 0 {name=RB2 L=9.73 mult=1 model=re
 C {devices/lab_pin.sym} 0 190 0 0 {name=l19 lab=VBCS}
 C {devices/lab_pin.sym} 0 250 0 0 {name=l20 lab=G2}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l21 lab=VSS}
-T {5 kohm, 50 ns with CIN2} -60 270 0 0 0.2 0.2 {}
+T {5 kohm, 85 ns with CIN2} -60 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 220 0 0 {name=MPD2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 190 0 1 {name=l22 lab=G2}
 C {devices/lab_pin.sym} 300 220 0 0 {name=l23 lab=EN_B}

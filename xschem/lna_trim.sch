@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 340 -30 0 1 {name=l5 lab=D3B}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=VNT}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l8 lab=VSS}
-T {T3 base, 40 fingers of 2/0.5, 1.6 mA} 260 50 0 0 0.2 0.2 {}
+T {T3 base, 40 fingers of 2/0.5, 0.8 mA} 260 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MS30 W=6 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 -30 0 1 {name=l9 lab=T3}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=TR0}
