@@ -57,6 +57,7 @@ records: all deps
 	scripts/record.sh doc/records/mismatch_ss_hot.txt "$(SIM_CONFIG) trim --corner ss_hot --samples 30 -j $(CORES)"
 	scripts/record.sh doc/records/two_tone_tt.txt "doc/records/two_tone.toml two_tone --corner tt --samples 0"
 	scripts/record.sh doc/records/trim_search.txt --figures "doc/records/trim_search.toml trim_search --corner $(CORNERS) --samples 0 -j $(CORES)"
+	scripts/record.sh doc/records/gate_resistance.txt "doc/records/gate_resistance.toml gate_resistance --corner tt,ss_hot --samples 0"
 
 check: all deps
 	python3 -m pytest -q tests
