@@ -12,24 +12,24 @@ C {devices/ipin.sym} -200 -340 0 0 {name=p4 lab=EN}
 C {devices/ipin.sym} -200 -320 0 0 {name=p5 lab=EN_B}
 C {devices/opin.sym} -200 -300 0 0 {name=p6 lab=FC_DONE}
 T {CORE} -200 -110 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 W=5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 W=20 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VBN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VBN}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {unit diode, 10 uA at tt, L
-2 for output resistance} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MN2 W=20 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {unit diode, 10 uA at tt, wide enough
+to sit near threshold as the gain devices do} -40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MN2 W=80 L=2 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -30 0 1 {name=l5 lab=VBP}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=VBN}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=VS}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l8 lab=VSS}
 T {four units of MN1, K = 4} 280 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 640 0 0 0 {name=R1 L=33 mult=1 model=res_high_po_1p41 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 640 0 0 0 {name=R1 L=22 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -30 0 1 {name=l9 lab=VS}
 C {devices/lab_pin.sym} 640 30 0 1 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l11 lab=VSS}
-T {7.9 kohm sets 10 uA at tt} 600 50 0 0 0.2 0.2 {}
+T {5.2 kohm sets 10 uA at tt} 600 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MP1 W=16 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -30 0 1 {name=l12 lab=VDD}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l13 lab=VBP}
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 1940 30 0 1 {name=l26 lab=VBN}
 C {devices/lab_pin.sym} 1940 0 0 1 {name=l27 lab=VDD}
 T {same as MP1C} 1880 50 0 0 0.2 0.2 {}
 T {CASCODE BIAS AND OUTPUT} -200 190 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MN3 W=2.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MN3 W=10 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l28 lab=VBPC}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l29 lab=VBN}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l30 lab=VSS}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 660 630 0 1 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 660 600 0 1 {name=l55 lab=VSS}
 T {minimum, VBN to VSS in PD} 600 650 0 0 0.2 0.2 {}
 T {SENSE AND START-UP} -200 790 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MN5 W=2.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MN5 W=10 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l56 lab=X}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l57 lab=VBN}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l58 lab=VSS}

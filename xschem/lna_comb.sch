@@ -12,18 +12,18 @@ C {devices/opin.sym} -200 -320 0 0 {name=p5 lab=OUTP}
 C {devices/opin.sym} -200 -300 0 0 {name=p6 lab=OUTN}
 C {devices/iopin.sym} -200 -280 0 0 {name=p7 lab=T3}
 C {devices/iopin.sym} -200 -260 0 0 {name=p8 lab=T4}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3 W=300 L=0.15 nf=30 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3 W=300 L=0.15 nf=200 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUTN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=G3}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=S3}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {gate from X, source follows Y, 2.3 mA, gm3 34 mS} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M4 W=16 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {200 fingers of 1.5 um: Rg 0.8 ohm, gm*Rg 0.027 (0.037 at ff_cold)} -60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M4 W=16 L=0.15 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -30 0 1 {name=l5 lab=OUTP}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=G4}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=S4}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l8 lab=VSS}
-T {gate from Y, source follows X, 0.26 mA} 260 50 0 0 0.2 0.2 {}
+T {16 fingers of 1 um: Rg 6.7 ohm, gm*Rg 0.021} 260 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 0 0 0 {name=CC3 W=30 L=25 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -30 0 0 {name=l9 lab=G3}
 C {devices/lab_pin.sym} 640 30 0 0 {name=l10 lab=X}
@@ -76,7 +76,7 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 320 440 0 0 {name=RD3A L=0.98 mult=1 model
 C {devices/lab_pin.sym} 320 410 0 0 {name=l36 lab=VDD}
 C {devices/lab_pin.sym} 320 470 0 0 {name=l37 lab=OUTN}
 C {devices/lab_pin.sym} 300 440 0 0 {name=l38 lab=VSS}
-T {three in parallel, RD 32 ohm} 260 490 0 0 0.2 0.2 {}
+T {three 0.98 um strips in parallel, RD 43 ohm with the heads} 260 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 640 440 0 0 {name=RD3B L=0.98 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 640 410 0 0 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 640 470 0 0 {name=l40 lab=OUTN}
@@ -89,7 +89,7 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 1280 440 0 0 {name=RD4A L=0.98 mult=1 mode
 C {devices/lab_pin.sym} 1280 410 0 0 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 1280 470 0 0 {name=l46 lab=OUTP}
 C {devices/lab_pin.sym} 1260 440 0 0 {name=l47 lab=VSS}
-T {three in parallel, RD 32 ohm} 1220 490 0 0 0.2 0.2 {}
+T {three 0.98 um strips in parallel, RD 43 ohm with the heads} 1220 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1600 440 0 0 {name=RD4B L=0.98 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 410 0 0 {name=l48 lab=VDD}
 C {devices/lab_pin.sym} 1600 470 0 0 {name=l49 lab=OUTP}

@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 120 {}
-T {@symname} -60 125 0 0 0.25 0.25 {}
+B 4 -80 -20 80 160 {}
+T {@symname} -60 165 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.25 0.25 {}
 L 7 -80 0 -100 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
@@ -40,3 +40,9 @@ T {FC} -75 74 0 0 0.15 0.15 {}
 L 7 -80 100 -100 100 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=VBCP dir=out}
 T {VBCP} -75 94 0 0 0.15 0.15 {}
+L 7 -80 120 -100 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=Y dir=in}
+T {Y} -75 114 0 0 0.15 0.15 {}
+L 7 -80 140 -100 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=FCB dir=out}
+T {FCB} -75 134 0 0 0.15 0.15 {}
