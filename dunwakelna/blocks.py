@@ -78,9 +78,18 @@ class Element:
 
 # NETLIST
 
+def unquoted(text):
+    """The netlist with the spaces taken out of quoted expressions.
+
+    xschem writes the junction areas as quoted expressions with spaces, which would read as
+    nets, so they are closed up first. ngspice reads both forms alike.
+    """
+    return re.sub(r"'[^'\n]*'", lambda match: match.group(0).replace(" ", ""), text)
+
+
 def _logical_lines(text):
     lines = []
-    for raw in text.splitlines():
+    for raw in unquoted(text).splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         elif raw.strip() and not raw.lstrip().startswith("*"):

@@ -5,7 +5,6 @@ from dunwakelna import blocks
 from dunwakelna.coupling import NOISE
 from dunwakelna.data import MeasurementError, run
 from dunwakelna.deck import simulate
-from dunwakelna.headroom import unquoted
 from dunwakelna.noise import max_noise_figure
 
 CODE = 8
@@ -39,7 +38,7 @@ def with_gate_resistance(text):
     Returns the new text and the inserted resistors as (device, element path, ohm). A schematic
     device of nf fingers gets one resistor of a finger's resistance over nf.
     """
-    text = unquoted(text)
+    text = blocks.unquoted(text)
     elements, _ = blocks.flatten_core(text)
     groups = blocks.device_groups(elements)
     subcircuits = blocks._subcircuits(text)
@@ -105,7 +104,7 @@ def main(argv=None):
     (folder / "netlist_rg.spice").write_text(changed)
     resistance = device_resistance(inserted)
 
-    elements, _ = blocks.flatten_core(unquoted(text))
+    elements, _ = blocks.flatten_core(text)
     groups = blocks.device_groups(elements)
     devices = blocks.devices_at(blocks.operating_point(folder, groups, (CODE,)), groups, CODE)
 

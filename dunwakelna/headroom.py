@@ -1,6 +1,5 @@
 import math
 import os
-import re
 from pathlib import Path
 
 from dunwakelna import blocks
@@ -56,15 +55,6 @@ NODE_FIGURES = ("t3_c15_v", "t4_c15_v", "x_c15_v", "y_c15_v")
 GAIN_FIGURES = ("gain_c15_min_db", "gain_c15_mid_db", "gain_c0_mid_db")
 
 
-def unquoted(text):
-    """The netlist with the spaces taken out of quoted expressions.
-
-    xschem writes the junction areas as quoted expressions with spaces, which flatten_core would
-    read as nets, so they are closed up first. ngspice reads both forms alike.
-    """
-    return re.sub(r"'[^'\n]*'", lambda match: match.group(0).replace(" ", ""), text)
-
-
 def tail_units(elements):
     found = []
     for element in elements:
@@ -79,7 +69,7 @@ def tail_units(elements):
 
 def headroom_groups(text):
     """The fingers of each group, by the nets that they join."""
-    elements, _ = blocks.flatten_core(unquoted(text))
+    elements, _ = blocks.flatten_core(text)
     devices = blocks.device_groups(elements)
     groups = {"tail": tail_units(elements), "mc1": devices["mc1"], "m2": devices["m2"], "m2p": devices["m2p"]}
     empty = [name for name, fingers in groups.items() if not fingers]

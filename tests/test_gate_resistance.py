@@ -5,7 +5,7 @@ import pytest
 from dunwakelna import blocks
 from dunwakelna.data import MeasurementError
 from dunwakelna.gate_resistance import device_resistance, finger_resistance, with_gate_resistance
-from dunwakelna.headroom import unquoted
+from dunwakelna.blocks import unquoted
 
 CASES = Path(__file__).parent / "cases"
 BLOCKS = (CASES / "gate_resistance_blocks.spice").read_text()

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from dunwakelna import headroom
+from dunwakelna import blocks, headroom
 from dunwakelna.data import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -70,4 +70,4 @@ def test_a_garbled_or_missing_reading_fails(line, garbled):
 
 def test_quoted_expressions_are_closed_up():
     text = "XM1 D1 G1 RFIN VSS sky130_fd_pr__nfet_01v8 ad='int((nf+1)/2) * W/nf * 0.29' m=1\n"
-    assert headroom.unquoted(text) == "XM1 D1 G1 RFIN VSS sky130_fd_pr__nfet_01v8 ad='int((nf+1)/2)*W/nf*0.29' m=1\n"
+    assert blocks.unquoted(text) == "XM1 D1 G1 RFIN VSS sky130_fd_pr__nfet_01v8 ad='int((nf+1)/2)*W/nf*0.29' m=1\n"

@@ -13,13 +13,13 @@ C {devices/opin.sym} -200 -300 0 0 {name=p6 lab=VBCS}
 C {devices/ipin.sym} -200 -280 0 0 {name=p7 lab=EN}
 C {devices/ipin.sym} -200 -260 0 0 {name=p8 lab=EN_B}
 C {devices/ipin.sym} -200 -240 0 0 {name=p9 lab=FC}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 W=16 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 W=32 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=IREF}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {IREF diode, two fingers of 8 um as every tail sink} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MN1 W=16 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {IREF diode, two fingers of 16 um as every tail sink} -60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MN1 W=32 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -30 0 1 {name=l5 lab=DN1}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=IREF}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=VSS}
@@ -43,12 +43,12 @@ C {devices/lab_pin.sym} 1260 0 0 0 {name=l18 lab=VP}
 C {devices/lab_pin.sym} 1300 30 0 1 {name=l19 lab=VBCG}
 C {devices/lab_pin.sym} 1300 0 0 1 {name=l20 lab=VDD}
 T {83 uA, M1 current over 16} 1220 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MP2 W=28 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MP2 W=26 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 lab=VP}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l23 lab=DR2}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l24 lab=VDD}
-T {70 uA into the sense replica MR2} 1540 50 0 0 0.2 0.2 {}
+T {65 uA into the sense replica MR2} 1540 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MCR1 W=5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l25 lab=VBCG}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l26 lab=ICAS}
@@ -119,7 +119,7 @@ T {power-down pull-down of VCAS} 1220 490 0 0 0.2 0.2 {}
 T {power-down pull-down} 260 710 0 0 0.2 0.2 {}
 T {power-down pull-down} 580 710 0 0 0.2 0.2 {}
 C {devices/opin.sym} -200 -220 0 0 {name=p10 lab=VBCP}
-C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MNP W=32 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MNP W=64 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l82 lab=VBCP}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l83 lab=IREF}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l84 lab=VSS}
@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} 300 880 0 0 {name=l87 lab=VBCP}
 C {devices/lab_pin.sym} 340 910 0 1 {name=l88 lab=VBCP}
 C {devices/lab_pin.sym} 340 880 0 1 {name=l89 lab=VDD}
 T {four fingers of M2P} 260 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 880 0 0 {name=MNPF W=160 L=0.5 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 880 0 0 {name=MNPF W=320 L=0.5 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 850 0 1 {name=l90 lab=VBCP}
 C {devices/lab_pin.sym} 620 880 0 0 {name=l91 lab=IREF}
 C {devices/lab_pin.sym} 660 910 0 1 {name=l92 lab=NFP}
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} -20 1100 0 0 {name=l107 lab=EN}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l108 lab=VBCP}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l109 lab=VDD}
 T {power-down pull-up} -60 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 220 0 0 {name=MP2F W=140 L=1 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 220 0 0 {name=MP2F W=130 L=1 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 190 0 1 {name=l110 lab=SF2}
 C {devices/lab_pin.sym} 940 220 0 0 {name=l111 lab=VP}
 C {devices/lab_pin.sym} 980 250 0 1 {name=l112 lab=VBCS}
@@ -232,7 +232,7 @@ C {devices/lab_pin.sym} 620 1540 0 0 {name=l161 lab=NA}
 C {devices/lab_pin.sym} 660 1570 0 1 {name=l162 lab=VO}
 C {devices/lab_pin.sym} 660 1540 0 1 {name=l163 lab=VDD}
 T {as MLA} 580 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1540 0 0 {name=MTO W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1540 0 0 {name=MTO W=16 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1510 0 1 {name=l164 lab=NT}
 C {devices/lab_pin.sym} 940 1540 0 0 {name=l165 lab=IREF}
 C {devices/lab_pin.sym} 980 1570 0 1 {name=l166 lab=VSS}
@@ -271,3 +271,33 @@ C {devices/lab_pin.sym} 980 1760 0 1 {name=l186 lab=VDD}
 T {as MIFN} 900 1810 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -200 0 0 {name=p11 lab=Y}
 C {devices/opin.sym} -200 -180 0 0 {name=p12 lab=FCB}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 1760 0 0 {name=MPCD W=25 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1730 0 1 {name=l187 lab=VDD}
+C {devices/lab_pin.sym} 1260 1760 0 0 {name=l188 lab=VO}
+C {devices/lab_pin.sym} 1300 1790 0 1 {name=l189 lab=NPC}
+C {devices/lab_pin.sym} 1300 1760 0 1 {name=l190 lab=VDD}
+T {half of MPC, a diode while FC is high, so VO starts at MPC's expected level} 1220 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1760 0 0 {name=MTPN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1730 0 1 {name=l191 lab=NPC}
+C {devices/lab_pin.sym} 1580 1760 0 0 {name=l192 lab=FC}
+C {devices/lab_pin.sym} 1620 1790 0 1 {name=l193 lab=VO}
+C {devices/lab_pin.sym} 1620 1760 0 1 {name=l194 lab=VSS}
+T {closes MPCD's diode while FC is high} 1540 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1980 0 0 {name=MTPP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1950 0 1 {name=l195 lab=NPC}
+C {devices/lab_pin.sym} -20 1980 0 0 {name=l196 lab=FCB}
+C {devices/lab_pin.sym} 20 2010 0 1 {name=l197 lab=VO}
+C {devices/lab_pin.sym} 20 1980 0 1 {name=l198 lab=VDD}
+T {as MTPN} -60 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1980 0 0 {name=MUPC W=16 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 1950 0 1 {name=l199 lab=NPC}
+C {devices/lab_pin.sym} 300 1980 0 0 {name=l200 lab=IREF}
+C {devices/lab_pin.sym} 340 2010 0 1 {name=l201 lab=NSPC}
+C {devices/lab_pin.sym} 340 1980 0 1 {name=l202 lab=VSS}
+T {one 20 uA unit into MPCD} 260 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1980 0 0 {name=MSPC W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 1950 0 1 {name=l203 lab=NSPC}
+C {devices/lab_pin.sym} 620 1980 0 0 {name=l204 lab=FC}
+C {devices/lab_pin.sym} 660 2010 0 1 {name=l205 lab=VSS}
+C {devices/lab_pin.sym} 660 1980 0 1 {name=l206 lab=VSS}
+T {source switch of MUPC} 580 2030 0 0 0.2 0.2 {}
