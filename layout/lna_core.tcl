@@ -4,7 +4,7 @@
 # capacitors the unit's W and L and the number of units.
 proc sz {name args} { set ::SZ($name) $args }
 # lna_cg
-sz M1    10   0.15 14
+sz M1    1.75 0.15 80
 sz MC1   10   0.15 7
 sz MPD1  2    0.15 1
 sz MFC1  4    0.15 1
@@ -12,20 +12,21 @@ sz RL1   10.4
 sz RF1   9.73
 sz CG1   30 27.5 6
 # lna_cs
-sz M2    10   0.15 90
+sz M2    2    0.15 450
 sz MPD2  2    0.15 1
 sz MFC2  4    0.15 1
 sz RL2   7.75
 sz RB2   9.73
 sz CIN2  30 27.5 10
-sz M2P   10   0.15 70
+sz M2P   2.5  0.15 280
 sz MPU2P 2    0.15 1
-sz MFC2P 4    0.15 1
+sz MFC2P 4    0.15 2
+sz MFC2PN 4   0.15 2
 sz RBP   9.73
 sz CIN2P 30 27.5 6
 # lna_comb
-sz M3    10   0.15 30
-sz M4    8    0.15 2
+sz M3    1.5  0.15 200
+sz M4    1    0.15 16
 sz RG3   20.6
 sz RG4   20.6
 sz RS3   4.11
@@ -39,46 +40,62 @@ sz CX1   30 33 3
 sz CT3   30 30 8
 sz CT4   30 33 2
 # lna_trim
-sz MS3B  0.6  0.15 40
-sz MU3B  2    0.5  40
-sz MS30  0.6  0.15 10
-sz MU30  2    0.5  10
-sz MS31  0.6  0.15 20
-sz MU31  2    0.5  20
-sz MS32  0.6  0.15 40
-sz MU32  2    0.5  40
-sz MS33  0.6  0.15 80
-sz MU33  2    0.5  80
-sz MS4B  0.7  0.15 5
-sz MU4B  2    0.5  5
-sz MS40  0.7  0.15 1
-sz MU40  2    0.5  1
-sz MS41  0.7  0.15 2
-sz MU41  2    0.5  2
-sz MS42  0.7  0.15 4
-sz MU42  2    0.5  4
-sz MS43  0.7  0.15 8
-sz MU43  2    0.5  8
+sz MS3B  2.4  0.15 40
+sz MU3B  8    0.5  40
+sz MS30  2.4  0.15 10
+sz MU30  8    0.5  10
+sz MS31  2.4  0.15 20
+sz MU31  8    0.5  20
+sz MS32  2.4  0.15 40
+sz MU32  8    0.5  40
+sz MS33  2.4  0.15 80
+sz MU33  8    0.5  80
+sz MS4B  2.8  0.15 5
+sz MU4B  8    0.5  5
+sz MS40  2.8  0.15 1
+sz MU40  8    0.5  1
+sz MS41  2.8  0.15 2
+sz MU41  8    0.5  2
+sz MS42  2.8  0.15 4
+sz MU42  8    0.5  4
+sz MS43  2.8  0.15 8
+sz MU43  8    0.5  8
 # lna_mirror
-sz MN0   2    0.5  2
-sz MN1   2    0.5  2
+sz MN0   8    0.5  2
+sz MN1   8    0.5  2
 sz MN1C  6    0.15 1
 sz MP0   8    1    2
-sz MP1   19   1    2
-sz MP2   9.7  1    2
+sz MP1   16.625 1  2
+sz MP2   14   1    2
 sz MCR1  5    0.15 1
-sz MR1   10   0.15 1
-sz MR2   10   0.15 1
-sz MP2F  9.7  1    10
-sz MSF2  4    0.15 1
-sz MR2F  10   0.15 5
-sz MSR2  4    0.15 1
-sz MNP   2    0.5  4
-sz MRP   10   0.15 1
-sz MNPF  2    0.5  20
-sz MSNP  4    0.15 1
-sz MRPF  10   0.15 5
-sz MSRP  4    0.15 1
+sz MR1   1.75 0.15 5
+sz MR2   2    0.15 5
+sz MRD   2    0.15 5
+sz MPB   6.3  1    1
+sz MPC   12.5 0.5  4
+sz MA    2    0.5  4
+sz MB    2    0.5  4
+sz MLA   2    0.5  8
+sz MLB   2    0.5  8
+sz MTO   8    0.5  1
+sz RSA   9.75
+sz RSB   9.75
+sz CCO   30 30 2
+sz RY    40
+sz CY    15 15 1
+sz MPUO  1    0.15 1
+sz MIFN  1    0.15 1
+sz MIFP  2    0.15 1
+sz MP2F  14   1    10
+sz MSF2  4    0.15 2
+sz MR2F  2    0.15 25
+sz MSR2  4    0.15 2
+sz MNP   8    0.5  4
+sz MRP   2.5  0.15 4
+sz MNPF  8    0.5  20
+sz MSNP  4    0.15 2
+sz MRPF  2.5  0.15 20
+sz MSRP  4    0.15 2
 sz MPUP  1    0.15 1
 sz RCAS  19.5
 sz MNC   6    0.5  1
@@ -190,25 +207,27 @@ proc mos {name type w l nf d gnet s {gpin 1}} {
     top [expr {$yt + 1.05}]
 }
 
-# A group mirrored about its axis. LIST holds {name d s} from the outside in, and each side
-# gets half of every device's fingers. An odd finger is drawn whole on the axis, after the
-# CENTER script, because a half-width finger has another threshold. With SHARE one metal1
-# line joins all the gates.
+# A group mirrored about its axis. LIST holds {name d s} from the outside in, with the gate
+# net as a fourth item where it is not GNET, and each side gets half of every device's
+# fingers. An odd finger is drawn whole on the axis, after the CENTER script, because a
+# half-width finger has another threshold. With SHARE one metal1 line joins all the gates.
 proc ccgroup {type list gnet {center {}} {share 0}} {
     set side {}
     set axis {}
     foreach it $list {
-        set nf [lindex $::SZ([lindex $it 0]) 2]
-        if {$nf / 2 > 0} { lappend side [concat $it [expr {$nf / 2}]] }
-        if {$nf % 2} { lappend axis [concat $it 1] }
+        lassign $it name d s g
+        if {$g eq ""} { set g $gnet }
+        set nf [lindex $::SZ($name) 2]
+        if {$nf / 2 > 0} { lappend side [list $name $d $s $g [expr {$nf / 2}]] }
+        if {$nf % 2} { lappend axis [list $name $d $s $g 1] }
     }
     set x1 $::X
     set i 0
     foreach it [concat $side [list CENTER] $axis [lreverse $side]] {
         if {$it eq "CENTER"} { uplevel #0 $center; continue }
-        lassign $it name d s nf
+        lassign $it name d s g nf
         lassign $::SZ($name) w l
-        mos ${name}_$i $type $w $l $nf $d $gnet $s [expr {!$share || $i == 0}]
+        mos ${name}_$i $type $w $l $nf $d $g $s [expr {!$share || $i == 0}]
         incr i
     }
     if {$share} { rect m1 [expr {$x1 + 0.6}] [expr {$::ROWY + 0.395}] $::X [expr {$::ROWY + 0.625}] }
@@ -271,11 +290,11 @@ load lna_core
 # CS stage
 rail_start VSS
 # M2 split about its replica MR2, because the mirror ratio sets M2's current
-ccgroup nfet_01v8 {{M2 Y VSS}} G2 {dev MR2 nfet_01v8 VBCS VBCS VSS}
+ccgroup nfet_01v8 {{M2 Y VSS}} G2 {dev MR2 nfet_01v8 DR2 VBCS VSS}
 dev MPD2 nfet_01v8 G2 EN_B VSS
 dev MFC2 nfet_01v8 VBCS FC G2
 res1 RB2 0p69 G2 VBCS
-dev MFC2P nfet_01v8 VBCP FC G2P
+dev MFC2PN nfet_01v8 VBCP FC G2P
 res1 RBP 0p69 G2P VBCP
 rail_end
 set X [expr {$X + 2.0}]
@@ -283,6 +302,7 @@ rail_start VDD
 # M2P split about its replica MRP, because that ratio sets M2P's share of M2's current
 ccgroup pfet_01v8 {{M2P Y VDD}} G2P {dev MRP pfet_01v8 VBCP VBCP VDD}
 dev MPU2P pfet_01v8 G2P EN VDD
+dev MFC2P pfet_01v8 G2P FCB VBCP
 rail_end
 set X [expr {$X + 2.0}]
 
@@ -326,40 +346,57 @@ foreach b {B 0 1 2 3} gate {EN TR0 TR1 TR2 TR3} {
 railtap
 
 # Trim sinks and IREF mirrors
-# The finger ratios to the diode MN0 set the tail currents (MU*) and the replica currents
-# (MNP, MN1), so all of them are 2/0.5 fingers in one row mirrored about MN0. The odd fingers
-# of MU4B and MU40 stand side by side on the axis, which leaves MU40 2.8 um and MU4B 0.6 um
-# off the common centroid.
+# The finger ratios to the diode MN0 set the tail currents (MU*), the replica currents (MNP,
+# MN1) and the OTA tail (MTO), so all of them are 8/0.5 fingers in one row mirrored about MN0.
+# MNPF only charges VBCP and stands in the row to keep the line's fingers alike.
+# The odd fingers of MU4B, MU40 and MTO stand side by side on the axis, which leaves MU40 on
+# the common centroid, MU4B 1.1 um and MTO 5.6 um off it.
 ccgroup nfet_01v8 {{MU33 D33 VSS} {MU43 D43 VSS} {MU32 D32 VSS} {MU42 D42 VSS} {MU31 D31 VSS}
-    {MU41 D41 VSS} {MU3B D3B VSS} {MU4B D4B VSS} {MU30 D30 VSS} {MU40 D40 VSS} {MN1 DN1 VSS}
-    {MNP VBCP VSS} {MN0 IREF VSS}} IREF {} 1
+    {MU41 D41 VSS} {MU3B D3B VSS} {MU4B D4B VSS} {MU30 D30 VSS} {MU40 D40 VSS} {MTO NT VSS}
+    {MNPF VBCP NFP} {MN1 DN1 VSS} {MNP VBCP VSS} {MN0 IREF VSS}} IREF {} 1
 railtap
 
 # Mirror
 dev MN1C nfet_01v8 VP ICAS DN1
 dev MCR1 nfet_01v8 VBCG ICAS DR1
-dev MSF2 nfet_01v8 NF2 FC VBCS
-dev MR2F nfet_01v8 NR2 VBCS VSS
-dev MSR2 nfet_01v8 VBCS FC NR2
-dev MNPF nfet_01v8 NFP IREF VSS
-dev MSNP nfet_01v8 VBCP FC NFP
-dev MSRP nfet_01v8 NRP FC VBCP
+dev MRD nfet_01v8 VBCS VBCS VSS
+dev MR2F nfet_01v8 VBCS VBCS NR2
+dev MSR2 nfet_01v8 NR2 FC VSS
+dev MSNP nfet_01v8 NFP FC VSS
 dev MNC nfet_01v8 NCAS NCAS VSS
 dev MPDC nfet_01v8 ICAS EN_B VSS
 dev MPDN nfet_01v8 IREF EN_B VSS
 dev MPDG nfet_01v8 VBCG EN_B VSS
 dev MPDS nfet_01v8 VBCS EN_B VSS
+dev MIFN nfet_01v8 FCB FC VSS
 res1 RCAS 0p69 NCAS ICAS
+railtap
+
+# OTA
+ccgroup nfet_01v8 {{MA NA SA YS} {MB VO SB DR2}} {}
+res1 RSA 0p69 NT SA
+res1 RSB 0p69 NT SB
+res1 RY 0p69 YS Y
 rail_end
 set X [expr {$X + 2.0}]
 rail_start VDD
+ccgroup pfet_01v8 {{MLA NA VDD} {MLB VO VDD}} NA {} 1
+dev MPC pfet_01v8 VBCS VO VDD
+dev MPUO pfet_01v8 VO EN VDD
+railtap
+
+# Mirror pfets
 dev MP0 pfet_01v8 VP VP VDD
 dev MP1 pfet_01v8 VBCG VP VDD
-dev MP2 pfet_01v8 VBCS VP VDD
-dev MP2F pfet_01v8 NF2 VP VDD
-dev MRPF pfet_01v8 NRP NRP VDD
+dev MP2 pfet_01v8 DR2 VP VDD
+dev MPB pfet_01v8 VBCS VP VDD
+dev MP2F pfet_01v8 VBCS VP SF2
+dev MSF2 pfet_01v8 SF2 FCB VDD
+dev MRPF pfet_01v8 VBCP VBCP NRP
+dev MSRP pfet_01v8 NRP FCB VDD
 dev MPUP pfet_01v8 VBCP EN VDD
 dev MPDP pfet_01v8 VP EN VDD
+dev MIFP pfet_01v8 FCB FC VDD
 rail_end
 set XROW $X
 
@@ -371,9 +408,10 @@ foreach r $rails {
 # TRACKS
 # One metal3 track a net in the device band, bottom to top, then in the MIM band. Quiet nets
 # stand between the RF ones where the order allows.
-set DEVNETS {VSS D3B OUTP D30 OUTN D31 D32 D33 D4B D40 D41 D42 D43 D1 DR1 DN1 VP NF2 NR2 NFP NRP
-    NCAS EN TR0 TR1 TR2 TR3 EN_B FC IREF VBCG VBCS VBCP VDD ICAS G1 RFIN G2 G2P X G3 Y G4 S3 T3 S4 T4}
-set MIMNETS {VSS ICAS G1 RFIN G2 G2P X G3 Y G4 S3 T3 S4 T4}
+set DEVNETS {VSS D3B OUTP D30 OUTN D31 D32 D33 D4B D40 D41 D42 D43 D1 DR1 DN1 DR2 VP SF2 NR2 NFP
+    NRP NA SA SB NT VO YS NCAS EN TR0 TR1 TR2 TR3 EN_B FC FCB IREF VBCG VBCS VBCP VDD ICAS G1 RFIN
+    G2 G2P X G3 Y G4 S3 T3 S4 T4}
+set MIMNETS {VSS YS VO VDD ICAS G1 RFIN G2 G2P X G3 Y G4 S3 T3 S4 T4}
 proc tw {net} { if {$net in {VSS VDD}} { return 2.0 } else { return 0.6 } }
 set y [expr {$YTOP + 3.0}]
 foreach n $DEVNETS { set y [expr {$y + [tw $n] / 2.0}]; set TY(dev,$n) $y; set y [expr {$y + [tw $n] / 2.0 + 0.9}] }
@@ -424,6 +462,8 @@ mim CX2 S3 Y
 mim CT3 T3 VSS
 mim CT4 T4 VSS
 mim CCAS ICAS VSS
+mim CCO VO VDD
+mim CY YS VSS
 
 # DROPS, JUMPERS AND TRACKS
 set FAIL 0
