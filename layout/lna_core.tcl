@@ -348,9 +348,9 @@ railtap
 # Trim sinks and IREF mirrors
 # The finger ratios to the diode MN0 set the tail currents (MU*), the replica currents (MNP,
 # MN1) and the OTA tail (MTO), so all of them are 8/0.5 fingers in one row mirrored about MN0.
-# MNPF only charges VBCP and stands in the row to keep the line's fingers alike.
 # The odd fingers of MU4B, MU40 and MTO stand side by side on the axis, which leaves MU40 on
-# the common centroid, MU4B 1.1 um and MTO 5.6 um off it.
+# the common centroid, MU4B 1.1 um and MTO 5.5 um off it. MNPF, whose source comb is wider,
+# sits 0.6 um off, which only shifts the fast charge of VBCP.
 ccgroup nfet_01v8 {{MU33 D33 VSS} {MU43 D43 VSS} {MU32 D32 VSS} {MU42 D42 VSS} {MU31 D31 VSS}
     {MU41 D41 VSS} {MU3B D3B VSS} {MU4B D4B VSS} {MU30 D30 VSS} {MU40 D40 VSS} {MTO NT VSS}
     {MNPF VBCP NFP} {MN1 DN1 VSS} {MNP VBCP VSS} {MN0 IREF VSS}} IREF {} 1
@@ -372,7 +372,7 @@ dev MIFN nfet_01v8 FCB FC VSS
 res1 RCAS 0p69 NCAS ICAS
 railtap
 
-# OTA
+# OTA, input pair and loads each mirrored
 ccgroup nfet_01v8 {{MA NA SA YS} {MB VO SB DR2}} {}
 res1 RSA 0p69 NT SA
 res1 RSB 0p69 NT SB
