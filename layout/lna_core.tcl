@@ -31,8 +31,8 @@ sz RG3   20.6
 sz RG4   20.6
 sz RS3   4.11
 sz RS4   10.4
-sz RD3   0.98
-sz RD4   0.98
+sz RD3   1.08
+sz RD4   1.08
 sz CC3   30 25 2
 sz CC4   30 25 2
 sz CX2   30 30 22
@@ -40,33 +40,33 @@ sz CX1   30 33 3
 sz CT3   30 30 8
 sz CT4   30 33 2
 # lna_trim
-sz MS3B  2.4  0.15 40
-sz MU3B  8    0.5  40
-sz MS30  2.4  0.15 10
-sz MU30  8    0.5  10
-sz MS31  2.4  0.15 20
-sz MU31  8    0.5  20
-sz MS32  2.4  0.15 40
-sz MU32  8    0.5  40
-sz MS33  2.4  0.15 80
-sz MU33  8    0.5  80
-sz MS4B  2.8  0.15 5
-sz MU4B  8    0.5  5
-sz MS40  2.8  0.15 1
-sz MU40  8    0.5  1
-sz MS41  2.8  0.15 2
-sz MU41  8    0.5  2
-sz MS42  2.8  0.15 4
-sz MU42  8    0.5  4
-sz MS43  2.8  0.15 8
-sz MU43  8    0.5  8
+sz MS3B  4.8  0.15 36
+sz MU3B  16   0.5  36
+sz MS30  4.8  0.15 9
+sz MU30  16   0.5  9
+sz MS31  4.8  0.15 18
+sz MU31  16   0.5  18
+sz MS32  4.8  0.15 36
+sz MU32  16   0.5  36
+sz MS33  4.8  0.15 72
+sz MU33  16   0.5  72
+sz MS4B  5.6  0.15 5
+sz MU4B  16   0.5  5
+sz MS40  5.6  0.15 1
+sz MU40  16   0.5  1
+sz MS41  5.6  0.15 2
+sz MU41  16   0.5  2
+sz MS42  5.6  0.15 4
+sz MU42  16   0.5  4
+sz MS43  5.6  0.15 8
+sz MU43  16   0.5  8
 # lna_mirror
-sz MN0   8    0.5  2
-sz MN1   8    0.5  2
+sz MN0   16   0.5  2
+sz MN1   16   0.5  2
 sz MN1C  6    0.15 1
 sz MP0   8    1    2
 sz MP1   16.625 1  2
-sz MP2   14   1    2
+sz MP2   13   1    2
 sz MCR1  5    0.15 1
 sz MR1   1.75 0.15 5
 sz MR2   2    0.15 5
@@ -77,7 +77,12 @@ sz MA    2    0.5  4
 sz MB    2    0.5  4
 sz MLA   2    0.5  8
 sz MLB   2    0.5  8
-sz MTO   8    0.5  1
+sz MTO   16   0.5  1
+sz MPCD  12.5 0.5  2
+sz MTPN  2    0.15 1
+sz MTPP  2    0.15 1
+sz MUPC  16   0.5  1
+sz MSPC  2    0.15 1
 sz RSA   9.75
 sz RSB   9.75
 sz CCO   30 30 2
@@ -86,13 +91,13 @@ sz CY    15 15 1
 sz MPUO  1    0.15 1
 sz MIFN  1    0.15 1
 sz MIFP  2    0.15 1
-sz MP2F  14   1    10
+sz MP2F  13   1    10
 sz MSF2  4    0.15 2
 sz MR2F  2    0.15 25
 sz MSR2  4    0.15 2
-sz MNP   8    0.5  4
+sz MNP   16   0.5  4
 sz MRP   2.5  0.15 4
-sz MNPF  8    0.5  20
+sz MNPF  16   0.5  20
 sz MSNP  4    0.15 2
 sz MRPF  2.5  0.15 20
 sz MSRP  4    0.15 2
@@ -347,7 +352,7 @@ railtap
 
 # Trim sinks and IREF mirrors
 # The finger ratios to the diode MN0 set the tail currents (MU*), the replica currents (MNP,
-# MN1) and the OTA tail (MTO), so all of them are 8/0.5 fingers in one row mirrored about MN0.
+# MN1) and the OTA tail (MTO), so all of them are 16/0.5 fingers in one row mirrored about MN0.
 # The odd fingers of MU4B, MU40 and MTO stand side by side on the axis, which leaves MU40 on
 # the common centroid, MU4B 1.1 um and MTO 5.5 um off it. MNPF, whose source comb is wider,
 # sits 0.6 um off, which only shifts the fast charge of VBCP.
@@ -369,6 +374,10 @@ dev MPDN nfet_01v8 IREF EN_B VSS
 dev MPDG nfet_01v8 VBCG EN_B VSS
 dev MPDS nfet_01v8 VBCS EN_B VSS
 dev MIFN nfet_01v8 FCB FC VSS
+# VO preset, off the IREF row because it only sets VO's start
+dev MUPC nfet_01v8 NPC IREF NSPC
+dev MSPC nfet_01v8 NSPC FC VSS
+dev MTPN nfet_01v8 NPC FC VO
 res1 RCAS 0p69 NCAS ICAS
 railtap
 
@@ -397,6 +406,8 @@ dev MSRP pfet_01v8 NRP FCB VDD
 dev MPUP pfet_01v8 VBCP EN VDD
 dev MPDP pfet_01v8 VP EN VDD
 dev MIFP pfet_01v8 FCB FC VDD
+dev MPCD pfet_01v8 NPC VO VDD
+dev MTPP pfet_01v8 VO FCB NPC
 rail_end
 set XROW $X
 
@@ -409,7 +420,7 @@ foreach r $rails {
 # One metal3 track a net in the device band, bottom to top, then in the MIM band. Quiet nets
 # stand between the RF ones where the order allows.
 set DEVNETS {VSS D3B OUTP D30 OUTN D31 D32 D33 D4B D40 D41 D42 D43 D1 DR1 DN1 DR2 VP SF2 NR2 NFP
-    NRP NA SA SB NT VO YS NCAS EN TR0 TR1 TR2 TR3 EN_B FC FCB IREF VBCG VBCS VBCP VDD ICAS G1 RFIN
+    NRP NA SA SB NT VO NPC NSPC YS NCAS EN TR0 TR1 TR2 TR3 EN_B FC FCB IREF VBCG VBCS VBCP VDD ICAS G1 RFIN
     G2 G2P X G3 Y G4 S3 T3 S4 T4}
 set MIMNETS {VSS YS VO VDD ICAS G1 RFIN G2 G2P X G3 Y G4 S3 T3 S4 T4}
 proc tw {net} { if {$net in {VSS VDD}} { return 2.0 } else { return 0.6 } }
