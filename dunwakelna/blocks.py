@@ -208,7 +208,7 @@ def _spice_name(element):
     return f"@m.{element.path}.msky130_fd_pr__{device.group(1)}fet_01v8"
 
 
-def operating_point(folder, groups, codes, vdd=None, temp=None):
+def operating_point(folder, groups, codes, vdd=None, temp=None, header=None):
     """Every finger's small-signal parameters at the operating point of each code."""
     lines = [".control", "set num_threads=1"]
     if temp is not None:
@@ -225,7 +225,7 @@ def operating_point(folder, groups, codes, vdd=None, temp=None):
                     lines.append(f'echo "op{code}:{name}:{number}:{parameter} $&p"')
         lines.append("destroy all")
     lines.append(".endc")
-    text = simulate(folder, "model_op", "\n".join(lines) + "\n")
+    text = simulate(folder, "model_op", "\n".join(lines) + "\n", header=header)
     return parse_operating_point(text, groups, codes)
 
 
@@ -332,7 +332,7 @@ def devices_at(table, groups, code):
 # Each resistor and MIM is placed alone with the corner's models: a resistor across 0.1 V for
 # its DC value, a MIM under an AC volt at mid-band for its capacitance.
 
-def passive_values(folder, resistors, capacitors):
+def passive_values(folder, resistors, capacitors, header=None):
     lines = []
     probes = []
     for name, parts in list(resistors.items()) + list(capacitors.items()):
@@ -357,7 +357,7 @@ def passive_values(folder, resistors, capacitors):
                         f'echo "c:{name}:{number} $&p"']
     control.append(".endc")
     deck = "\n".join(lines + control) + "\n"
-    text = simulate_alone(folder, "model_passives", deck)
+    text = simulate_alone(folder, "model_passives", deck, header=header)
     result = {}
     for tag, table, combine_parts in (("r", resistors, lambda parts: 1 / sum(1 / part for part in parts)),
                                       ("c", capacitors, sum)):
@@ -373,7 +373,7 @@ def passive_values(folder, resistors, capacitors):
 # SURROUNDINGS
 # The pad with its choke, and the mixer input, as the fixture holds them, by their admittance.
 
-def surroundings(folder, band, points=()):
+def surroundings(folder, band, points=(), header=None):
     """Admittances over a uniform band, then at each extra point, in that order."""
     runs = [f"ac lin {len(band)} {band[0]} {band[-1]}", "let ypad = -i(vpad)", "let ymix = -i(vmix)",
             "wrdata surroundings.dat ypad ymix", "destroy all"]
@@ -392,7 +392,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 """ + "\n".join(runs) + "\n.endc\n"
-    simulate_alone(folder, "model_surroundings", deck)
+    simulate_alone(folder, "model_surroundings", deck, header=header)
     files = ["surroundings.dat"] + [f"surroundings_{number}.dat" for number in range(len(points))]
     frequency, pad, mixer = [], [], []
     for name in files:
@@ -421,7 +421,7 @@ def replica_line(name, device, drain, gate, source, bulk):
     return f"x_{name} {drain} {gate} {source} {bulk} {model} w={device.width:g} l={device.length:g} nf={device.fingers}"
 
 
-def device_alone(folder, devices):
+def device_alone(folder, devices, header=None):
     lines, control = [], [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
     for name, device in devices.items():
         sign = 1 if device.polarity == "n" else -1
@@ -459,7 +459,7 @@ def device_alone(folder, devices):
                         f"wrdata transfer_{name}.dat current",
                         "destroy all"]
     control.append(".endc")
-    text = simulate_alone(folder, "model_devices", "\n".join(lines + control) + "\n")
+    text = simulate_alone(folder, "model_devices", "\n".join(lines + control) + "\n", header=header)
     found = tagged_values(text, "noise")
     for name, device in devices.items():
         if name not in found or not found[name] > 0:

@@ -22,19 +22,20 @@ xfix vdd pd trim0 trim1 trim2 trim3 outp outn lna_fixture
 """
 
 
-def simulate(folder, name, body, netlist=None):
-    """The whole LNA with the corner's header, then body."""
+def simulate(folder, name, body, netlist=None, header=None):
+    """The whole LNA with the corner's header, or with header, then body."""
     if not os.environ.get("PDK_ROOT"):
         raise MeasurementError("PDK_ROOT is not set")
     kit_cells = Path(os.environ["PDK_ROOT"], KIT_CELLS)
     circuit = CIRCUIT.format(netlist=netlist or os.environ["SIGNOFF_NETLIST"], kit_cells=kit_cells, root=ROOT)
-    return simulate_alone(folder, name, circuit + body)
+    return simulate_alone(folder, name, circuit + body, header=header)
 
 
-def simulate_alone(folder, name, body, minutes=30):
-    """A deck with the corner's header and the lines of body only."""
+def simulate_alone(folder, name, body, minutes=30, header=None):
+    """A deck with the corner's header, or with header, and the lines of body only."""
+    header = header or os.environ["SIGNOFF_HEADER"]
     deck = Path(folder) / f"{name}.sp"
-    deck.write_text(f"* {name}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n" + body + ".end\n")
+    deck.write_text(f"* {name}\n.include \"{header}\"\n" + body + ".end\n")
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                               timeout=60 * minutes)

@@ -259,14 +259,18 @@ def cancellation_ratio(parameters):
 
 # BLOCK SIMULATIONS
 
-def characterise(folder, netlist_text, codes=range(16), vdd=None, temp=None, noise_and_distortion=True):
-    # vdd and temp override the corner's supply and temperature, as the tester does
+def characterise(folder, netlist_text, codes=range(16), vdd=None, temp=None, noise_and_distortion=True, header=None):
+    # header replaces the corner's models (default $SIGNOFF_HEADER), and vdd and temp override
+    # its supply and temperature, as the tester does
     # every device is read at code 8, and only the combiner at the other codes
     codes = sorted(set(codes) | {8})
     elements, wires = blocks.flatten_core(netlist_text)
     groups = blocks.device_groups(elements)
-    table = blocks.operating_point(folder, groups, codes, vdd=vdd, temp=temp)
-    alone = blocks.device_alone if noise_and_distortion else lambda folder, devices: devices
+    table = blocks.operating_point(folder, groups, codes, vdd=vdd, temp=temp, header=header)
+    if noise_and_distortion:
+        alone = lambda folder, devices: blocks.device_alone(folder, devices, header=header)
+    else:
+        alone = lambda folder, devices: devices
     devices = alone(folder, blocks.devices_at(table, groups, 8))
     code_devices = {}
     for code in codes:
@@ -277,8 +281,8 @@ def characterise(folder, netlist_text, codes=range(16), vdd=None, temp=None, noi
         raise MeasurementError("the operating point at code 8 gave no supply current")
     resistors = blocks.passive_groups(elements, blocks.RESISTORS, lambda model: bool(blocks.RESISTOR.match(model)))
     capacitors = blocks.passive_groups(elements, blocks.CAPACITORS, lambda model: model == blocks.MIM)
-    values = blocks.passive_values(folder, resistors, capacitors)
-    frequencies, pad, mixer = blocks.surroundings(folder, GAIN_BAND, (TONE_SPACING, 2 * IIP3_FREQUENCY))
+    values = blocks.passive_values(folder, resistors, capacitors, header=header)
+    frequencies, pad, mixer = blocks.surroundings(folder, GAIN_BAND, (TONE_SPACING, 2 * IIP3_FREQUENCY), header=header)
     return Parameters(
         devices=devices, codes=code_devices,
         resistors={name: values[name] for name in blocks.RESISTORS},

@@ -18,10 +18,20 @@ TEST_TEMP = 27
 TEST_VDD = 1.8
 CODES = range(16)
 
-# A die whose supply current is this far from the model's, or whose best code would leave the
-# trimmed-gain window of the specification, is rejected rather than trimmed.
-CURRENT_WINDOW = 0.15
+# A die whose supply current lies outside this window, as a ratio to the typical model's, or
+# whose best code would leave the trimmed-gain window of the specification, is rejected rather
+# than trimmed.
+# The window came from signoff sim signoff/dunwakelna.toml trim (lna_core extracted, circuit of
+# commit 99e227b). Against the typical 9.881 mA the tester reads 8.159 mA on slow devices with
+# high resistors (ss_hot, ratio 0.826) and 12.834 mA on fast ones with low resistors (ff_cold,
+# 1.299). Thirty mismatch samples at tt read 8.231 to 11.583 mA, a sigma of 7.8% of typical.
+# Each end is its corner's ratio moved out by four sigmas (0.570 and 1.702), rounded out to 0.05.
+# Four rather than three sigmas because 30 samples leave sigma uncertain by about a third.
+CURRENT_WINDOW = (0.55, 1.75)
 GAIN_WINDOW_DB = (11.0, 13.0)
+
+KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"  # under $PDK_ROOT
+TYPICAL_SECTION = "tt"
 
 
 class TrimError(MeasurementError):
@@ -30,7 +40,7 @@ class TrimError(MeasurementError):
 
 @dataclass
 class TrimModel:
-    """The model's view of one die at the tester's temperature and supply."""
+    """The typical model of the design at the tester's temperature and supply."""
     gain_mid_db: dict   # code -> gain at mid-band
     gain_test_db: float  # gain at the test frequency and the test code
     current_ma: float    # supply current at the test code
@@ -56,9 +66,12 @@ def pick_code(current_ma, gain_db, trim_model, target=TARGET_DB):
         raise TrimError(f"the model gives codes {sorted(table)}, not 0 to 15")
     if not all(math.isfinite(value) for value in list(table.values()) + [trim_model.gain_test_db, trim_model.current_ma]):
         raise TrimError("the model holds a figure that is not a number")
-    if not current_ma > 0 or abs(current_ma / trim_model.current_ma - 1) > CURRENT_WINDOW:
-        raise TrimError(f"supply current {current_ma:.3f} mA is outside {trim_model.current_ma:.3f} mA "
-                        f"+- {100 * CURRENT_WINDOW:.0f}%")
+    if not trim_model.current_ma > 0:
+        raise TrimError(f"the model's supply current is {trim_model.current_ma} mA")
+    low, high = CURRENT_WINDOW
+    if not low <= current_ma / trim_model.current_ma <= high:
+        raise TrimError(f"supply current {current_ma:.3f} mA is outside {low:.2f} to {high:.2f} times "
+                        f"the typical {trim_model.current_ma:.3f} mA")
     estimate = code_estimates(gain_db, trim_model)
     code = min(CODES, key=lambda code: (abs(estimate[code] - target), code))
     low, high = GAIN_WINDOW_DB
@@ -138,9 +151,57 @@ echo "check gain_untrimmed $&gain"
 """
 
 
+# TYPICAL MODEL
+# The tester holds one model, made at tt with no mismatch, whatever die it measures. Its header
+# is the kit's own tt section, so that no model file of the die's corner or sample reaches it.
+
+def typical_section(library_text, base):
+    """The lines of the kit library's tt section, with its include paths made absolute under base."""
+    lines, inside = [], False
+    for raw in library_text.splitlines():
+        words = raw.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib" and len(words) == 2:
+            if inside:
+                raise TrimError(f"the section {TYPICAL_SECTION} holds another section, {words[1]}")
+            inside = words[1].lower() == TYPICAL_SECTION
+        elif keyword == ".endl" and inside:
+            break
+        elif inside and keyword == ".include" and len(words) == 2:
+            path = Path(words[1].strip("\"'"))
+            lines.append(f'.include "{path if path.is_absolute() else Path(base) / path}"')
+        elif inside and keyword.startswith("."):
+            lines.append(raw.strip())
+        elif inside and keyword and not keyword.startswith("*"):
+            raise TrimError(f"cannot read the line {raw.strip()!r} of section {TYPICAL_SECTION}")
+    else:
+        raise TrimError(f"the kit library has no complete section {TYPICAL_SECTION}")
+    includes = [line for line in lines if line.startswith(".include")]
+    switches = [line.split() for line in lines if line.lower().startswith(".param mc_mm_switch")]
+    if not includes:
+        raise TrimError(f"the section {TYPICAL_SECTION} includes no model file")
+    if [words[-1] for words in switches] != ["MC_MM_SWITCH=0"]:
+        raise TrimError(f"the section {TYPICAL_SECTION} does not turn mismatch off once")
+    return lines
+
+
+def typical_header(folder):
+    """The tester's model header in folder: tt, no mismatch, 27 C and 1.8 V."""
+    if not os.environ.get("PDK_ROOT"):
+        raise TrimError("PDK_ROOT is not set")
+    library = Path(os.environ["PDK_ROOT"], KIT_LIBRARY)
+    if not library.is_file():
+        raise TrimError(f"the kit library {library} is missing")
+    lines = typical_section(library.read_text(), library.parent)
+    header = Path(folder) / "typical_header.spice"
+    header.write_text("\n".join([f"* {TYPICAL_SECTION} from {library}", *lines, TESTER_CONDITIONS, ""]))
+    return header
+
+
 def tester_model(folder, netlist_text):
-    """The model of the die at the tester, from block simulations at 27 C and 1.8 V."""
-    parameters = model.characterise(folder, netlist_text, vdd=TEST_VDD, temp=TEST_TEMP, noise_and_distortion=False)
+    """The typical model at the tester, from block simulations of netlist_text at tt, 27 C and 1.8 V."""
+    parameters = model.characterise(folder, netlist_text, vdd=TEST_VDD, temp=TEST_TEMP, noise_and_distortion=False,
+                                    header=typical_header(folder))
     return TrimModel(
         gain_mid_db={code: model.gain_db(parameters, MID_BAND, code) for code in CODES},
         gain_test_db=model.gain_db(parameters, TEST_FREQUENCY, TEST_CODE),
@@ -148,7 +209,7 @@ def tester_model(folder, netlist_text):
 
 
 def production_trim(folder, netlist_text):
-    """The tester's two measurements, the model of the die at the tester, and the code they pick."""
+    """The tester's two measurements of the die, the typical model, and the code they pick."""
     tester = measured(simulate(folder, "tester", TESTER), "tester", ["current_ma", "gain_db"])
     trim_model = tester_model(folder, netlist_text)
     return tester, trim_model, pick_code(tester["current_ma"], tester["gain_db"], trim_model)
@@ -175,7 +236,7 @@ def main(argv=None):
 
     print(f"tester_current_ma = {tester['current_ma']:.4f}")
     print(f"tester_gain_db = {tester['gain_db']:.4f}")
-    print(f"model_current_ma = {trim_model.current_ma:.4f}")
+    print(f"typical_current_ma = {trim_model.current_ma:.4f}")
     print(f"model_code_estimate_db = {code_estimates(tester['gain_db'], trim_model)[code]:.4f}")
     print(f"code = {code}")
     print(f"code0_db = {reach[0]:.4f}")

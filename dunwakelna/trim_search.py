@@ -4,8 +4,8 @@ from pathlib import Path
 from dunwakelna import trim
 from dunwakelna.data import run
 
-# Every code on transistors, once at the tester and once at the corner's own supply and
-# temperature, against the code that the production routine picks.
+# The routine's code, from the typical model and the tester's two measurements, against the code
+# that a search over every code on transistors finds at the corner's own supply and temperature.
 CORNER_TARGET_DB = 12.0
 
 
@@ -17,17 +17,20 @@ def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
 
-    _, _, routine = trim.production_trim(folder, netlist)
-    at_tester = trim.code_sweep(folder, "search_tester", trim.CODES)
+    tester, typical, routine = trim.production_trim(folder, netlist)
     at_corner = trim.code_sweep(folder, "search_corner", trim.CODES, conditions="")
+    best = nearest(at_corner, CORNER_TARGET_DB)
 
     print(f"routine_code = {routine}")
-    print(f"tester_nearest_code = {nearest(at_tester, trim.TARGET_DB)}")
-    print(f"corner_nearest_code = {nearest(at_corner, CORNER_TARGET_DB)}")
-    print(f"routine_tester_db = {at_tester[routine]:.4f}")
-    print(f"routine_corner_db = {at_corner[routine]:.4f}")
+    print(f"nearest_code = {best}")
+    print(f"routine_error_db = {at_corner[routine] - CORNER_TARGET_DB:.4f}")
+    print(f"nearest_error_db = {at_corner[best] - CORNER_TARGET_DB:.4f}")
+    print(f"tester_current_ma = {tester['current_ma']:.4f}")
+    print(f"tester_gain_db = {tester['gain_db']:.4f}")
+    print(f"typical_current_ma = {typical.current_ma:.4f}")
+    print(f"typical_test_db = {typical.gain_test_db:.4f}")
     for code in trim.CODES:
-        print(f"tester_code{code}_db = {at_tester[code]:.4f}")
+        print(f"typical_code{code}_db = {typical.gain_mid_db[code]:.4f}")
     for code in trim.CODES:
         print(f"corner_code{code}_db = {at_corner[code]:.4f}")
 

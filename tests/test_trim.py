@@ -1,10 +1,15 @@
 import math
+import tomllib
+from pathlib import Path
 
 import pytest
 
 from dunwakelna.data import MeasurementError
 from dunwakelna.deck import values
-from dunwakelna.trim import TrimError, TrimModel, measured, pick_code
+from dunwakelna.trim import (CURRENT_WINDOW, GAIN_WINDOW_DB, TrimError, TrimModel, measured, pick_code,
+                             typical_header, typical_section)
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def rising(step_db=0.25, start_db=10.3, test_db=None, current_ma=9.0):
@@ -46,15 +51,35 @@ def test_unequal_misses_in_both_orders():
     assert pick_code(9.0, 7.5, model, target=12.3) == 6
 
 
-@pytest.mark.parametrize("current_ma", [0.0, -9.0, 7.0, 11.0, 1e6])
+# CURRENT WINDOW
+
+@pytest.mark.parametrize("current_ma", [0.0, -9.0, 9.0 * CURRENT_WINDOW[0] * 0.99, 9.0 * CURRENT_WINDOW[1] * 1.01, 1e6])
 def test_a_current_out_of_range_is_an_error(current_ma):
     with pytest.raises(TrimError, match="supply current"):
         pick_code(current_ma, 11.8, rising(), target=12.3)
 
 
-def test_a_current_near_the_model_is_taken():
-    assert pick_code(9.0 * 1.14, 11.8, rising(), target=12.3) == 8
-    assert pick_code(9.0 * 0.86, 11.8, rising(), target=12.3) == 8
+def test_a_current_inside_either_edge_is_taken():
+    assert pick_code(9.0 * CURRENT_WINDOW[0] * 1.01, 11.8, rising(), target=12.3) == 8
+    assert pick_code(9.0 * CURRENT_WINDOW[1] * 0.99, 11.8, rising(), target=12.3) == 8
+
+
+def test_the_window_is_a_ratio_to_the_typical_current():
+    # a die of 9 mA is typical against a model of 9 mA and half of it against one of 18 mA
+    assert pick_code(18.0, 11.8, rising(current_ma=18.0), target=12.3) == 8
+    with pytest.raises(TrimError, match="supply current"):
+        pick_code(9.0, 11.8, rising(current_ma=18.0), target=12.3)
+
+
+def test_the_window_holds_slow_and_fast_dies_and_no_gross_fault():
+    # against one typical model a slow die reads about 18% low and a fast one about 30% high
+    assert CURRENT_WINDOW[0] < 0.82 and CURRENT_WINDOW[1] > 1.30
+    assert CURRENT_WINDOW[0] > 0.5 and CURRENT_WINDOW[1] < 2.0
+
+
+def test_a_model_without_current_fails():
+    with pytest.raises(TrimError, match="model"):
+        pick_code(9.0, 11.8, rising(current_ma=0.0), target=12.3)
 
 
 @pytest.mark.parametrize("gain_db", [5.0, 20.0])
@@ -109,3 +134,102 @@ def test_a_die_just_outside_the_window_is_an_error():
     # code 15 lands at 10.9 dB
     with pytest.raises(TrimError, match="no code reaches"):
         pick_code(9.0, 10.9 - (14.05 - 11.8), rising(), target=12.3)
+
+
+# TYPICAL HEADER
+# The mismatch section comes first, so that a reader which takes the first .lib would be caught.
+
+LIBRARY = """\
+* kit library
+.lib tt_mm
+.param MC_MM_SWITCH=1
+.include continuous/models_fet.spice
+.endl tt_mm
+
+.lib tt
+.param MC_MM_SWITCH=0
+.param corner_factor=1
+
+* model files
+.include continuous/models_fet.spice
+.include /elsewhere/corners/tt.spice
+.endl tt
+
+.lib ss
+.param MC_MM_SWITCH=0
+.include continuous/parameters_fet_ss.spice
+.endl ss
+"""
+
+
+def test_the_tt_section_is_read_with_absolute_paths():
+    assert typical_section(LIBRARY, "/kit/combined") == [
+        ".param MC_MM_SWITCH=0",
+        ".param corner_factor=1",
+        '.include "/kit/combined/continuous/models_fet.spice"',
+        '.include "/elsewhere/corners/tt.spice"',
+    ]
+
+
+@pytest.mark.parametrize("library, message", [
+    (LIBRARY.replace(".lib tt\n", ".lib tx\n"), "no complete section"),
+    (LIBRARY.split(".endl tt\n")[0], "no complete section"),
+    (LIBRARY.replace("MC_MM_SWITCH=0\n.param corner", "MC_MM_SWITCH=1\n.param corner"), "mismatch"),
+    (LIBRARY.replace(".param MC_MM_SWITCH=0\n.param corner", ".param corner"), "mismatch"),
+    (LIBRARY.replace("* model files\n", "models here\n"), "cannot read"),
+    (LIBRARY.replace(".include continuous/models_fet.spice\n.include /elsewhere/corners/tt.spice\n", ""), "includes no"),
+])
+def test_a_wrong_tt_section_fails(library, message):
+    with pytest.raises(TrimError, match=message):
+        typical_section(library, "/kit")
+
+
+def test_the_kit_header_is_tt_at_the_tester(tmp_path):
+    header = typical_header(tmp_path)
+    lines = header.read_text().splitlines()
+    includes = [Path(line.split(None, 1)[1].strip('"')) for line in lines if line.startswith(".include")]
+    assert includes and all(path.is_absolute() and path.is_file() for path in includes)
+    assert any(path.name == "parameters_fet_tt.spice" for path in includes)
+    assert not any("_mm" in path.name or "_ss" in path.name or "_ff" in path.name for path in includes)
+    assert ".param MC_MM_SWITCH=0" in lines
+    assert lines[-2:] == [".temp 27", ".param vdd=1.8"]
+
+
+def test_a_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(TrimError, match="missing"):
+        typical_header(tmp_path)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(TrimError, match="PDK_ROOT"):
+        typical_header(tmp_path)
+
+
+# FIGURES OF THE DESIGN
+# The routine sees only the typical table and each die's two tester figures, and its code is
+# judged by the die's own gain at the corner's supply and temperature.
+
+def corner_figures():
+    table = tomllib.loads((CASES / "trim_corners.toml").read_text())
+    typical = table["typical"]
+    model = TrimModel(gain_mid_db=dict(enumerate(typical["gain_mid_db"])), gain_test_db=typical["gain_test_db"],
+                      current_ma=typical["current_ma"])
+    return model, table["corner"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold"])
+def test_every_corner_is_trimmed_into_the_window_from_the_typical_table(corner):
+    typical, dies = corner_figures()
+    die = dies[corner]
+    assert len(die["gain_mid_db"]) == 16
+    code = pick_code(die["current_ma"], die["gain_test_db"], typical)
+    low, high = GAIN_WINDOW_DB
+    assert low <= die["gain_mid_db"][code] <= high
+
+
+def test_the_extreme_mismatch_samples_pass_the_current_window():
+    typical, _ = corner_figures()
+    table = tomllib.loads((CASES / "trim_corners.toml").read_text())
+    currents = table["mismatch"]["current_ma"]
+    assert len(currents) == 2 and currents[0] < typical.current_ma < currents[1]
+    for current_ma in currents:
+        assert pick_code(current_ma, typical.gain_test_db, typical) in range(16)
