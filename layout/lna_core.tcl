@@ -31,8 +31,8 @@ sz RG3   20.6
 sz RG4   20.6
 sz RS3   4.11
 sz RS4   10.4
-sz RD3   1.08
-sz RD4   1.08
+sz RD3   1.2
+sz RD4   1.2
 sz CC3   30 25 2
 sz CC4   30 25 2
 sz CX2   30 30 22
