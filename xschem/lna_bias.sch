@@ -71,27 +71,27 @@ C {devices/lab_pin.sym} 340 300 0 1 {name=l35 lab=VDD}
 T {weak diode, 0.2 V above
 MP1 Vsg, so MP1 keeps 0.15
 V or more of Vsd} 280 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 300 0 0 {name=MP4 W=64 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 300 0 0 {name=MP4 W=51.2 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 270 0 1 {name=l36 lab=VDD}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l37 lab=VBP}
 C {devices/lab_pin.sym} 660 330 0 1 {name=l38 lab=N4}
 C {devices/lab_pin.sym} 660 300 0 1 {name=l39 lab=VDD}
-T {four times MP1, 40 uA at
-tt} 600 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 300 0 0 {name=MP4C W=64 L=0.25 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+T {3.2 times MP1, 32 uA at tt,
+with MPCI's 8.5 uA makes IREF} 600 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 300 0 0 {name=MP4C W=51.2 L=0.25 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 270 0 1 {name=l40 lab=N4}
 C {devices/lab_pin.sym} 940 300 0 0 {name=l41 lab=VBPC}
 C {devices/lab_pin.sym} 980 330 0 1 {name=l42 lab=IREF}
 C {devices/lab_pin.sym} 980 300 0 1 {name=l43 lab=VDD}
-T {four times MP1C} 920 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 300 0 0 {name=MP16 W=64 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+T {as MP4} 920 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 300 0 0 {name=MP16 W=51.2 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 270 0 1 {name=l160 lab=VDD}
 C {devices/lab_pin.sym} 1260 300 0 0 {name=l161 lab=VBP}
 C {devices/lab_pin.sym} 1300 330 0 1 {name=l162 lab=N16}
 C {devices/lab_pin.sym} 1300 300 0 1 {name=l163 lab=VDD}
-T {as MP4, 40 uA for the
+T {as MP4, with MPCC for the
 cascode gate line} 1240 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=MP16C W=64 L=0.25 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=MP16C W=51.2 L=0.25 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 270 0 1 {name=l164 lab=N16}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l165 lab=VBPC}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=l166 lab=ICAS}
@@ -292,3 +292,57 @@ C {devices/lab_pin.sym} 2220 1800 0 0 {name=l157 lab=SCH}
 C {devices/lab_pin.sym} 2260 1830 0 1 {name=l158 lab=FC_DONE}
 C {devices/lab_pin.sym} 2260 1800 0 1 {name=l159 lab=VDD}
 T {drives 25 fF} 2200 1850 0 0 0.2 0.2 {}
+T {VGS OVER R} -200 1990 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2080 0 0 {name=MFC W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2050 0 1 {name=l168 lab=VDD}
+C {devices/lab_pin.sym} -20 2080 0 0 {name=l169 lab=VBP}
+C {devices/lab_pin.sym} 20 2110 0 1 {name=l170 lab=VC}
+C {devices/lab_pin.sym} 20 2080 0 1 {name=l171 lab=VDD}
+T {a quarter of MP1, 2.5 uA into MC1} -60 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 2080 0 0 {name=MC1 W=40 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 2050 0 1 {name=l172 lab=VC}
+C {devices/lab_pin.sym} 300 2080 0 0 {name=l173 lab=VR}
+C {devices/lab_pin.sym} 340 2110 0 1 {name=l174 lab=VSS}
+C {devices/lab_pin.sym} 340 2080 0 1 {name=l175 lab=VSS}
+T {wide, near threshold: VR = VGS falls 1.5 mV/K} 260 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 2080 0 0 {name=RC L=68 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {devices/lab_pin.sym} 640 2050 0 0 {name=l176 lab=VR}
+C {devices/lab_pin.sym} 640 2110 0 0 {name=l177 lab=VSS}
+C {devices/lab_pin.sym} 620 2080 0 0 {name=l178 lab=VSS}
+T {62 kohm, 8.5 uA of VGS/R at tt} 580 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2080 0 0 {name=MC2 W=20 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 2050 0 1 {name=l179 lab=VPC}
+C {devices/lab_pin.sym} 940 2080 0 0 {name=l180 lab=VC}
+C {devices/lab_pin.sym} 980 2110 0 1 {name=l181 lab=VR}
+C {devices/lab_pin.sym} 980 2080 0 1 {name=l182 lab=VSS}
+T {follower that holds VR at MC1's VGS} 900 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 2080 0 0 {name=MPC0 W=32 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 2050 0 1 {name=l183 lab=VDD}
+C {devices/lab_pin.sym} 1260 2080 0 0 {name=l184 lab=VPC}
+C {devices/lab_pin.sym} 1300 2110 0 1 {name=l185 lab=VPC}
+C {devices/lab_pin.sym} 1300 2080 0 1 {name=l186 lab=VDD}
+T {diode of the falling current, wide for a low VSG at -40 C} 1220 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2080 0 0 {name=MPCI W=32 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2050 0 1 {name=l187 lab=VDD}
+C {devices/lab_pin.sym} 1580 2080 0 0 {name=l188 lab=VPC}
+C {devices/lab_pin.sym} 1620 2110 0 1 {name=l189 lab=IREF}
+C {devices/lab_pin.sym} 1620 2080 0 1 {name=l190 lab=VDD}
+T {a fifth of IREF, so IREF rises as T^0.5 and not T^0.8} 1540 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 2080 0 0 {name=MPCC W=32 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 2050 0 1 {name=l191 lab=VDD}
+C {devices/lab_pin.sym} 1900 2080 0 0 {name=l192 lab=VPC}
+C {devices/lab_pin.sym} 1940 2110 0 1 {name=l193 lab=ICAS}
+C {devices/lab_pin.sym} 1940 2080 0 1 {name=l194 lab=VDD}
+T {as MPCI} 1860 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2300 0 0 {name=MPUC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2270 0 1 {name=l195 lab=VDD}
+C {devices/lab_pin.sym} -20 2300 0 0 {name=l196 lab=EN}
+C {devices/lab_pin.sym} 20 2330 0 1 {name=l197 lab=VPC}
+C {devices/lab_pin.sym} 20 2300 0 1 {name=l198 lab=VDD}
+T {minimum, VPC to VDD in PD} -60 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 2300 0 0 {name=MPDC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 2270 0 1 {name=l199 lab=VC}
+C {devices/lab_pin.sym} 300 2300 0 0 {name=l200 lab=EN_B}
+C {devices/lab_pin.sym} 340 2330 0 1 {name=l201 lab=VSS}
+C {devices/lab_pin.sym} 340 2300 0 1 {name=l202 lab=VSS}
+T {minimum, VC to VSS in PD} 260 2350 0 0 0.2 0.2 {}
