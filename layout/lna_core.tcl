@@ -66,7 +66,7 @@ sz MN1   16   0.5  2
 sz MN1C  6    0.15 1
 sz MP0   8    1    2
 sz MP1   16.625 1  2
-sz MP2   13   1    2
+sz MP2   14   1    2
 sz MCR1  5    0.15 1
 sz MR1   1.75 0.15 5
 sz MR2   2    0.15 5
@@ -91,7 +91,7 @@ sz CY    15 15 1
 sz MPUO  1    0.15 1
 sz MIFN  1    0.15 1
 sz MIFP  2    0.15 1
-sz MP2F  13   1    10
+sz MP2F  14   1    10
 sz MSF2  4    0.15 2
 sz MR2F  2    0.15 25
 sz MSR2  4    0.15 2

@@ -43,12 +43,12 @@ C {devices/lab_pin.sym} 1260 0 0 0 {name=l18 lab=VP}
 C {devices/lab_pin.sym} 1300 30 0 1 {name=l19 lab=VBCG}
 C {devices/lab_pin.sym} 1300 0 0 1 {name=l20 lab=VDD}
 T {83 uA, M1 current over 16} 1220 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MP2 W=26 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MP2 W=28 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 lab=VP}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l23 lab=DR2}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l24 lab=VDD}
-T {65 uA into the sense replica MR2} 1540 50 0 0 0.2 0.2 {}
+T {70 uA into the sense replica MR2, 6.3 mA in M2} 1540 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MCR1 W=5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l25 lab=VBCG}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l26 lab=ICAS}
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} -20 1100 0 0 {name=l107 lab=EN}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l108 lab=VBCP}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l109 lab=VDD}
 T {power-down pull-up} -60 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 220 0 0 {name=MP2F W=130 L=1 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 220 0 0 {name=MP2F W=140 L=1 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 190 0 1 {name=l110 lab=SF2}
 C {devices/lab_pin.sym} 940 220 0 0 {name=l111 lab=VP}
 C {devices/lab_pin.sym} 980 250 0 1 {name=l112 lab=VBCS}
