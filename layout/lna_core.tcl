@@ -210,6 +210,7 @@ proc mos {name type w l nf d gnet s {gpin 1}} {
         set X [expr {$xs + 1.2}]
     }
     top [expr {$yt + 1.05}]
+    set ::SPAN($name) [list $xl $X]
 }
 
 # A group mirrored about its axis. LIST holds {name d s} from the outside in, with the gate
@@ -236,6 +237,7 @@ proc ccgroup {type list gnet {center {}} {share 0}} {
         incr i
     }
     if {$share} { rect m1 [expr {$x1 + 0.6}] [expr {$::ROWY + 0.395}] $::X [expr {$::ROWY + 0.625}] }
+    foreach it $list { set ::SPAN([lindex $it 0]) [list $x1 $::X] }
 }
 proc dev {name type d gnet s} {
     lassign $::SZ($name) w l nf
@@ -433,9 +435,17 @@ set SHELFY [expr {$y + 4.0}]
 # MIM SHELF
 # The generator keeps the FIXED_BBOX of an array's last unit only, so an array is placed by
 # its selection box. It also caps L at 30 um unless lmax is raised.
+# An array given a centre XC is moved right to stand over it, but never left of the one
+# before, so the arrays go in the order of the row.
 set MX 0.0
-proc mim {name topnet botnet} {
+proc mid {first {last {}}} {
+    if {$last eq ""} { set last $first }
+    return [expr {([lindex $::SPAN($first) 0] + [lindex $::SPAN($last) 1]) / 2.0}]
+}
+proc mim {name topnet botnet {xc {}}} {
     lassign $::SZ($name) w l n
+    set x1 $::MX
+    set p1 [llength $::pins]
     set parts {}
     if {$n / $::MIMROWS > 0} { lappend parts [list [expr {$n / $::MIMROWS}] $::MIMROWS] }
     if {$n % $::MIMROWS} { lappend parts [list 1 [expr {$n % $::MIMROWS}]] }
@@ -461,20 +471,33 @@ proc mim {name topnet botnet} {
         set ::MX [expr {$c + 3.0}]
         incr k
     }
+    if {$xc eq ""} return
+    set dx [expr {round(($xc - ($x1 + $::MX - 3.0) / 2.0) * 200.0) / 200.0}]
+    if {$dx <= 0} return
+    for {set i 0} {$i < $k} {incr i} {
+        select cell ${name}_$i
+        move e [g $dx]
+        select clear
+    }
+    for {set i $p1} {$i < [llength $::pins]} {incr i} {
+        lset ::pins $i 1 [expr {[lindex $::pins $i 1] + $dx}]
+    }
+    set ::MX [expr {$::MX + $dx}]
 }
-# in the order of the device row, X and Y pairs side by side
-mim CIN2 G2 RFIN
-mim CIN2P G2P RFIN
-mim CG1 G1 VSS
-mim CX1 S4 X
-mim CC3 G3 X
-mim CC4 G4 Y
+# over the devices they serve
+# CX2 goes ahead of the gate capacitors so that CC3 and CC4 stand over M3 and M4.
+mim CIN2 G2 RFIN [mid M2]
+mim CIN2P G2P RFIN [mid M2P]
+mim CG1 G1 VSS [mid M1]
 mim CX2 S3 Y
-mim CT3 T3 VSS
+mim CC3 G3 X [mid M3]
+mim CC4 G4 Y [mid M4]
+mim CX1 S4 X
+mim CT3 T3 VSS [mid MS3B MS43]
 mim CT4 T4 VSS
-mim CCAS ICAS VSS
-mim CCO VO VDD
-mim CY YS VSS
+mim CCAS ICAS VSS [mid MN1C MPDC]
+mim CY YS VSS [mid MA]
+mim CCO VO VDD [mid MPC]
 
 # DROPS, JUMPERS AND TRACKS
 set FAIL 0
