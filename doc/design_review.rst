@@ -172,3 +172,146 @@ cases with hand calculation and reduced ngspice decks of its own.
        trims near code 8. Codes 14 and 15 serve fast silicon, whose power the specification
        does not bound.
      - row power at tt, records of the trim ends
+
+Review of the drawn core, the model and the trim
+------------------------------------------------
+
+A later review read the drawn core, the model and the trim code with their logs, and ran a copy
+of the extracted core. Its rows on the trim, the gate resistance, the layout and the gain's
+tracking are answered below. Its rows on the model's block runs, the model's tests, the output
+balance and the README's results table come with the model and the datasheet of a later
+revision and stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 23
+     - The trim's model of gain against code and its current check were simulated at the die's
+       own corner and mismatch sample, so the check could not fail and the pick was a search
+       over codes. Against one typical model an ss die reads -18% and an ff die +30%.
+     - high
+     - The model that steps the codes is built in the same run at tt, 27 C and 1.8 V with no
+       mismatch, from the kit's own tt section. The current window is 0.55 to 1.75 times the
+       typical current, sized from the process corners and four sigmas of the mismatch run.
+     - rows gain_trimmed, gain_min, nf_max and their mismatch rows (trim bench prints
+       tester_current_ma and typical_current_ma), trim tests, doc/records/trim_search.txt
+   * - 24
+     - No run holds the gate resistance. With 8 to 10 um fingers gm Rg was near 1 on M1, M2 and
+       M3, and NF with the estimates in series read 3.60 to 4.31 dB at tt.
+     - high
+     - RF fingers of 1.5 to 2.5 um, with Rg and gm Rg written beside each device (0.02 to 0.06
+       at ff_cold). Both ends cannot be contacted at L 0.15.
+     - doc/records/gate_resistance_before.txt and doc/records/gate_resistance.txt
+   * - 25
+     - Stage currents leave through single via cuts, far above the kit's DC rules.
+     - high
+     - Not fixed in this revision. The redraw of the core sizes every path from its current.
+     - pending list (layout_current)
+   * - 26
+     - About 24 ohm of unextracted wire in the sources of M2 and M2P, and more on RFIN and RD.
+     - high
+     - Not fixed in this revision. The redraw keeps gm R at most about 0.1.
+     - pending list (layout_resistance)
+   * - 27
+     - The common centroids hold in x only, replicas are single fingers without dummies.
+     - medium
+     - Replicas now take their device's finger, and the OTA pair and its loads are A-B-B-A.
+       The two-dimensional centroids come with the redraw.
+     - pending list (layout_matching)
+   * - 28
+     - The core is 3.7 to 1, with one metal3 track a net and capacitors far from their nodes.
+     - medium
+     - The MIM arrays now stand over their devices. The row is longer still (1530 um) because
+       of the narrow fingers. The compact floorplan comes with the redraw.
+     - pending list (layout_floorplan)
+   * - 29
+     - Gain after trim follows supply and temperature (11.35 to 13.28 dB).
+     - high
+     - M2's replica held at V(Y) by a loop, the beta-multiplier core near threshold as the gain
+       devices are, and a fifth of the reference from a VGS-over-R branch. The tail drains at a
+       fixed voltage and RD from the bias resistor's strip were tried and not kept
+       (doc/failures.rst).
+     - rows gain_trimmed and gain_trimmed_high_supply_hot, loop_phase_margin,
+       doc/records/crossings.txt
+   * - 30
+     - MFC2P and MSRP are nfets passing a level near VDD - VSG, off at fast, cold, high supply.
+     - medium
+     - Every fast-charge branch is switched at its source, and the switch across RBP is a
+       transmission gate.
+     - row wakeup at five corners, VBCP and G2P in the record of the wake-up
+   * - 31
+     - RD was annotated as 32 ohm while the kit gives about 43 ohm with the heads.
+     - medium
+     - RD is three 5.73/1.2 um strips, 46 ohm with the kit's heads (43% of it), written beside
+       the devices and in the sizing note.
+     - sizing note, rows nf_max and gain_trimmed
+
+Review of the gain's tracking
+-----------------------------
+
+The revision of rows 29 and 30 was reviewed before it was built by one reviewer who had only the
+specification, the architecture and the change, and who worked with hand calculation and small
+ngspice runs of single devices on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 32
+     - The planned VBG generator conducts in power-down: 31 uA at ff, 85 C, 1.98 V.
+     - high
+     - First a series switch, then the generator was removed (it did not reduce the drift).
+     - row pd_current
+   * - 33
+     - Pfet fast-charge switches are 0.5 to 75 Gohm at ss, -40 C, 1.62 V, and nfets 3.5 to
+       19 kohm at ff, 85 C, 1.98 V.
+     - high
+     - Source switching, and a transmission gate across RBP.
+     - row wakeup at five corners
+   * - 34
+     - The OTA's input pair leaves saturation at low supply: loop gain 8 dB at Y = 1.15 V with
+       4 um pfet loads at ss, -40 C, 1.62 V.
+     - high
+     - Loads 16 um wide for a lower VSG and the pair 8 um wide. Loop gain 50 to 53 dB at every
+       corner, with Y at 0.9 to 1.35 V.
+     - row loop_phase_margin at five corners
+   * - 35
+     - A baseline MPB of half of MP2 leaves MPC 4 uA at ff_cold, so an offset of about one
+       sigma turns the loop off.
+     - high
+     - MPB is a quarter of MP2, and MPC (L 0.5) covers the rest at every corner.
+     - rows nf_mismatch and gain_mismatch, doc/records/mismatch_ss_hot.txt
+   * - 36
+     - T3 at code 15 falls to 0.16 V at ss_cold with the fixed gate bias.
+     - medium
+     - The fixed gate bias was removed. The tail units are 16 um fingers, and code 15 carries
+       6% less current.
+     - row headroom_vds_margin
+   * - 37
+     - VBG still follows 42% to 56% of the supply.
+     - low
+     - Moot, VBG was removed.
+     - none
+   * - 38
+     - The fast-charge level of VBCS repeats the diode replica's error: M2 at 1.79 times its
+       loop current during fast charge at ff_cold.
+     - low
+     - Kept, because fast charge ends before the final settling and VO is preset from a diode
+       half of MPC. Wake-up is 161 to 438 ns on the schematic.
+     - row wakeup
+   * - 39
+     - The trim budget around 12.2 dB leaves 0.31 and 0.17 dB before model error and mismatch.
+     - low
+     - The reference's temperature term narrowed the drift to 0.90 dB on the schematic.
+     - rows gain_trimmed and gain_trimmed_high_supply_hot, doc/records/crossings.txt

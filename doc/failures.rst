@@ -188,3 +188,77 @@ Logic slack negative into 1 pF
    are 0.21 to 0.23 pF on en, en_b and fc and at most 0.17 pF on tr, so the SDC now puts twice
    that on each (0.5 and 0.35 pF) for the route to the core, and the slack is +0.19 ns (bench
    ctrl_flow).
+
+The entries below came with the revision that makes the gain a ratio. Unless an entry names
+another run, its figures are from scratch operating-point, .ac and .noise runs of the blocks'
+netlists (the same decks and fixture as the benches, with the kit's corner files) at the
+crossings of process and resistor corner, -40 and 85 C, and 1.62 and 1.98 V. The drift is the
+mid-band gain at code 8 against its value at 27 C and 1.8 V on the same process and resistor
+corner, which is what a 27 C trim leaves.
+
+Gain drift of 1.85 dB over supply and temperature
+   The landed circuit drifts by -1.11 to +0.74 dB. From 1.62 to 1.98 V at tt the gain rose
+   0.85 dB: M2's diode replica sat at VDS = VGS = 0.69 V while M2 sat at V(Y), 1.03 to 1.26 V,
+   so M2's current followed (5.10 to 6.28 mA). From -40 to 85 C it rose 0.83 dB, because the
+   reference current rises as about T^0.8 and the gain devices, near threshold, turn it into
+   gm almost one for one. With ideal reference currents in a scratch copy, a current rising
+   as T^0.5 left the gain within 0.13 dB over temperature.
+   Fix, in three steps that were each kept: M2's replica held at V(Y) by an OTA loop (drift
+   width 1.49 dB), the beta-multiplier core four times wider so that it works near threshold as
+   the gain devices do (1.27 dB), and a fifth of IREF from a VGS-over-R branch (0.90 dB, -0.63
+   to +0.27 dB).
+
+Fixed gate bias for the combiner, tried and removed
+   The first revision biased the gates of M3 and M4 from a node VBG made by a diode copy of M3
+   over a resistor, so that the tail drains would stop following VDD. It drew 31 uA in
+   power-down at ff_hot, because VBG was pulled to VDD and the diode conducted through the
+   resistor (fixed with a series switch). It then moved the drift width by 0.02 dB only (1.28
+   against 1.26 dB with the gates at VDD, because M2's loop had removed the larger part of the
+   supply term), while it left the tail drains 40 to 90 mV lower at 1.62 V, where headroom is
+   least. It was removed.
+
+Loop preset on the mirror line slowed the wake-up
+   A switch tied the OTA output VO to the pfet mirror line VP during fast charge, so that MPC
+   started as a copy of the mirror. The 1.8 pF of compensation then hung on VP, which took
+   250 ns to fall at ss_cold, and VBCS stayed at zero until VP was down: wake-up 759 ns at
+   ss_cold (wakeup deck on the blocks' netlists). Without the preset VO started at VDD and
+   slewed 1 V at about 1.4 V/us after fast charge, while M2 ran on its baseline only: 911 ns at
+   ss_hot. Fix: during fast charge VO is the gate of a diode-connected half of MPC fed by one
+   IREF unit, which gives MPC its expected current without loading VP. Wake-up is then 161 to
+   438 ns over the five corners.
+
+Fast-charge switches that pass a mid-supply level
+   With MSRP a pfet in the drain path of the fast replica of M2P, VBCP sat at 0.44 V instead of
+   0.75 V during fast charge at ss_hot: a pfet passing 0.75 V with its body at VDD barely turns
+   on at slow corners, and an nfet barely turns on at fast, hot, high supply. Fix: every
+   fast-charge branch is switched at its source (pfets to VDD, nfets to VSS), where each switch
+   sees the full supply on its gate, and the switch across RBP is a transmission gate.
+
+Replica loop fast and thin in phase margin
+   With MPC at L 0.5 (needed so that VO stays above the OTA's floor at ss_cold, where the
+   mirror's VSG is 1.32 V) the loop's unity gain rose to 105 to 167 MHz with 31 to 43 degrees of
+   margin (loop gain by series injection at MPC's gate). Fix: 5 kohm in each source of the OTA
+   pair and 3.6 pF from VO to VDD, so unity gain is 30 to 52 MHz with 66 to 73 degrees.
+
+Tail units at the edge of triode at code 15
+   The headroom bench's margin VDS - VDSAT of the T3 tail units at code 15, ff_hot and 1.62 V was
+   -49 mV on the landed core (2 um fingers). Attempt 1, 8 um fingers and wider switches: 11 mV.
+   Attempt 2, 16 um fingers: 29 mV. Attempt 3, kept: the T3 base of 36 units and bits of 9, 18,
+   36 and 72, so that code 15 carries 6% less current, with RD lengthened to keep the reach of
+   the trim: 73 mV on the schematic, 79 mV on the extracted core (headroom bench, ff_hot).
+
+Output loads from the bias resistor's strip, tried and not kept
+   RD drawn as fourteen 5.73/10 um strips in parallel and R1 as eight in series, so that their
+   ratio is a count, left the spread between resistor corners at code 8 unchanged (1.5 dB between
+   ss with high and with low resistors), because that spread comes from the gain devices' gm
+   and not from RD/R1, and widened the drift from 1.29 to 1.45 dB, because RD then has the
+   body's temperature coefficient. RD stays three short strips, now 1.2 um, 46 ohm with their
+   heads.
+
+Narrow fingers cost gain and NF on the extracted core
+   The RF fingers narrowed for gate resistance (1.5 to 2.5 um) stretched the device row from 968
+   to 1518 um, with the MIM shelf still packed at the left, so the metal3 tracks of the gate nets
+   grew: G3 185 to 296 fF, G2 869 to 1014 fF, G2P 554 to 677 fF. On the schematic 0.3 pF more on
+   G3 costs 0.7 dB of gain at 1 GHz and 0.26 dB of NF at ss_hot. The trim bench on the extracted
+   core at ss_hot read NF 4.49 to 4.53 dB against 4.38 dB before, and gain_min at ss_cold
+   10.17 dB.
