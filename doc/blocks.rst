@@ -21,24 +21,27 @@ the cascode line VCAS comes from a second bias output ICAS.
    * - lna_cs
      - current-reuse common source: nfet M2 and pfet M2P in series with Y between them, each gate
        coupled from RFIN (CIN2, CIN2P) and filtered from its bias line (RB2, RBP), RL2, power-down
-       pulls of both gates, fast-charge switches across RB2 and RBP
-     - VDD VSS RFIN Y VBCS EN_B FC VBCP EN
+       pulls of both gates, fast-charge switch across RB2 and transmission gate across RBP
+     - VDD VSS RFIN Y VBCS EN_B FC VBCP EN FCB
    * - lna_comb
      - M3, M4, gate couplings CC3 and CC4 with RG3 and RG4 to VDD, RS3, RS4, CX1, CX2, tail
        bypasses CT3 and CT4, RD3, RD4
      - VDD VSS X Y OUTP OUTN T3 T4
    * - lna_trim
-     - per tail, a base switched by EN and binary units switched by TR0 to TR3, all in 2/0.5
-       fingers as the IREF diode
+     - per tail, a base switched by EN and binary units switched by TR0 to TR3, all in 16/0.5
+       fingers as the IREF diode (T3: base 36, bits 9 to 72; T4: base 5, bits 1 to 8)
      - VSS T3 T4 VNT EN TR0 TR1 TR2 TR3
    * - lna_mirror
-     - IREF diode (tail gate line), pfet mirror, replicas of M1 and M2, the pfet replica of M2P on
-       VBCP with its sink, VCAS from ICAS, fast-charge boosts of the M2 and M2P replicas,
+     - IREF diode (tail gate line), pfet mirror, replica of M1, the replica loop of M2 (sense
+       replica MR2 at V(Y), OTA, control pfet MPC with its baseline MPB, diode MRD that makes
+       VBCS, preset of VO during fast charge), the pfet replica of M2P on VBCP with its sink,
+       VCAS from ICAS, source-switched fast-charge boosts of VBCS and VBCP, the FC inverter,
        power-down pulls
-     - VDD VSS IREF ICAS VBCG VBCS EN EN_B FC VBCP
+     - VDD VSS IREF ICAS VBCG VBCS EN EN_B FC VBCP Y FCB
    * - lna_bias
-     - beta multiplier on res_high_po with cascoded pfet mirror, level-sensitive start-up,
-       bias-valid sense, fast-charge one-shot
+     - beta multiplier on res_high_po with cascoded pfet mirror, a VGS-over-R branch that
+       gives a fifth of IREF and ICAS, level-sensitive start-up, bias-valid sense, fast-charge
+       one-shot
      - VDD VSS IREF ICAS EN EN_B FC_DONE
    * - lna_ctrl
      - en = !pd, en_b = pd, tr = trim & en, fc = en & !fc_done, on sky130_fd_sc_hd cells
@@ -53,6 +56,6 @@ the cascode line VCAS comes from a second bias output ICAS.
 
 With EN low every path from VDD to VSS is cut: the bias core and its outputs are railed off, the
 gate lines of M1, M2, the replicas, the tails and VCAS are pulled to VSS, the gate line of M2P
-and its replica are pulled to VDD, and the M3 and M4 gates sit at VDD with their tails off. The
-supply current with PD high is 0.11 uA at ff_hot (supply bench on the extracted core, in the
-README's run).
+and its replica, the OTA output VO and the VGS-over-R mirror are pulled to VDD, and the M3 and M4
+gates sit at VDD with their tails off. The supply current with PD high is given in the README
+with the run that made it.

@@ -41,28 +41,33 @@ Chosen values
 -------------
 
 Currents and transconductances are from the operating point at tt, 1.8 V, 27 C, code 8, read in a
-scratch run on the blocks' netlists that `make all` builds, with the estimated wire loads that
-stood in lna_core before it was drawn.
+scratch run on the blocks' netlists that `make all` builds. Rg is the poly gate resistance of the
+fingers contacted at one end, 48 ohm/sq W/(3 L nf), which no simulation holds.
 
-=================  ==========  ==================================================
-Element            Value       Reason
-=================  ==========  ==================================================
-M1                 140/0.15    1.22 mA, gm1 + gmb1 near 20 mS for the match
-MC1                70/0.15     cascode on VCAS, so that M1 does not follow VDD
-M2                 900/0.15    5.7 mA, gm 86 mS
-M2P                700/0.15    4.4 mA of M2's current reused, gm 41 mS
-CIN2, CIN2P        16, 10 pF   G2 and G2P see about 0.9 of RFIN
-RL1                650 ohm     0.8 V drop at tt
-RS4                650 ohm     GX' = 3.1 mS
-RL2                520 ohm     1.3 mA, Y at 1.14 V
-RS3                150 ohm     GY' = 17.7 mS with the output conductance of M2 and M2P
-M3                 300/0.15    2.3 mA at code 8, gm3 34 mS
-M4                 16/0.15     0.26 mA at code 8
-CX2                40 pF       13 ohm at 0.3 GHz, well under 1/gm3 and RS3/5
-CX1                6 pF        88 ohm at 0.3 GHz, under RS4/5 = 130 ohm
-CT3, CT4           14.5, 4 pF  tail bypass
-RD3, RD4           32 ohm      12.4 dB at code 8 at tt
-=================  ==========  ==================================================
+=================  ================  ================================================
+Element            Value             Reason
+=================  ================  ================================================
+M1                 80 x 1.75/0.15    1.3 mA, gm1 + gmb1 near 20 mS for the match, Rg 2.3 ohm
+MC1                70/0.15           cascode on VCAS, so that M1 does not follow VDD
+M2                 450 x 2/0.15      6.3 mA, gm 95 mS, Rg 0.47 ohm
+M2P                280 x 2.5/0.15    4.8 mA of M2's current reused, gm 42 mS, Rg 0.95 ohm
+CIN2, CIN2P        16, 10 pF         G2 and G2P see about 0.9 of RFIN
+RL1                650 ohm           0.8 V drop at tt
+RS4                650 ohm           GX' = 3.1 mS
+RL2                520 ohm           Y near 1.15 V
+RS3                150 ohm           GY' = 17.7 mS with the output conductance of M2 and M2P
+M3                 200 x 1.5/0.15    2.3 mA at code 8, gm3 34 mS, Rg 0.8 ohm
+M4                 16 x 1/0.15       0.26 mA at code 8, Rg 6.7 ohm
+CX2                40 pF             13 ohm at 0.3 GHz, well under 1/gm3 and RS3/5
+CX1                6 pF              88 ohm at 0.3 GHz, under RS4/5 = 130 ohm
+CT3, CT4           14.5, 4 pF        tail bypass
+RD3, RD4           46 ohm            three 5.73/1.2 um strips, heads 43% of it
+=================  ================  ================================================
+
+The RF fingers are 1.5 to 2.5 um so that gm Rg stays at or below about 0.05 (0.056 on M2 at
+ff_cold, the largest). At L 0.15 the kit's generator contacts alternate fingers at one end only,
+so the fingers cannot be contacted at both ends. Each replica takes its device's finger, so a
+mirror ratio is a finger count.
 
 GY' stands about 10% below gm2 Rs GX'. The residual M1 noise is lowest there at 1 GHz, where
 the X path lags Y by its pole, and a balance at mid-band would cost more at the band edge.
@@ -85,8 +90,8 @@ The pfet M2P adds input capacitance, about 0.6 pF and its Miller part. M2 went f
 the match again with the extracted capacitance of RFIN (254 fF to VSS).
 
 M2 has no cascode. A cascode on M2 held its current to half the supply sensitivity, but added
-0.3 dB of NF at 1 GHz. The M2 replica sits at VGS while M2 sits near 1.1 V, and the pfet that feeds
-the replica is sized for that drain bias at tt.
+0.3 dB of NF at 1 GHz. M2's current is instead set by a replica held at M2's own drain voltage
+(next section).
 
 The gate filters of M1, M2 and M2P are 5 kohm. They settle within 100 ns after the fast-charge
 window, and their noise is shunted by the coupling capacitors.
@@ -94,17 +99,67 @@ window, and their noise is shunted by the coupling capacitors.
 Trim
 ----
 
-Every tail sink and the IREF diode are made of 2/0.5 fingers, so each ratio is a finger count and
-the layout draws identical fingers. The IREF diode has two fingers. T3 has a base of 40 fingers
-and binary bits of 10, 20, 40 and 80, and T4 a base of 5 and bits of 1, 2, 4 and 8. The gain rises
-steeply at low codes and flattens at high codes, where gm3 is large against GY', so the base was
-cut from seven units to five and the bits made a third larger to reach 12.5 dB at code 15 with
-fast silicon and 11.5 dB at code 0 with slow silicon.
+Every tail sink and the IREF diode are made of 16/0.5 fingers, so each ratio is a finger count
+and the layout draws identical fingers. The IREF diode has two fingers. T3 has a base of 36
+fingers and binary bits of 9, 18, 36 and 72, and T4 a base of 5 and bits of 1, 2, 4 and 8. The
+gain rises steeply at low codes and flattens at high codes, where gm3 is large against GY'. The
+fingers are 16 um wide, and code 15 carries 6% less than with a base of 40 and bits of 10, so
+that the tail units keep VDS - VDSAT of at least 50 mV at code 15 with fast devices at 85 C and
+1.62 V. RD was lengthened with it so that fast silicon still reaches 12.5 dB at code 15.
+
+Replica loop
+------------
+
+M2's current follows its drain voltage strongly (output resistance near 200 ohm), and Y follows
+VDD, so a diode replica at VGS left the gain 0.85 dB apart over the supply range. The sense
+replica MR2 (five of M2's fingers) is fed by MP2 at node DR2 and its gate is VBCS, the line that
+reaches M2 through RB2. An OTA compares DR2 with Y (through RY and CY, so that it sees no RF) and
+drives MPC, which with the baseline MPB feeds the diode MRD that makes VBCS. In equilibrium MR2
+carries MP2's current at VDS = V(Y), so M2, 90 times MR2, carries 90 times that at its own drain
+voltage. M2P then takes what RL2 leaves of M2's current, so Y follows VDD and M2P sits at a fixed
+VSD.
+
+=================  ================  ================================================
+Element            Value             Reason
+=================  ================  ================================================
+MP2                28/1              70 uA, so M2 carries 6.3 mA at tt
+MPB                6.3/1             a quarter of MP2, keeps M2 biased with the loop off
+MPC                4 x 12.5/0.5      L 0.5, so VO stays above the OTA's floor at ss_cold
+MA, MB             4 x 2/0.5         input pair near threshold at 10 uA each
+RSA, RSB           5 kohm            cut the OTA's gm to about 115 uS
+MLA, MLB           8 x 2/0.5         wide, so the pair keeps its VDS at 1.62 V and -40 C
+CCO                3.6 pF            unity gain 30 to 52 MHz, 66 degrees or more
+RY, CY             19 kohm, 0.45 pF  18 MHz, keeps RF out of the OTA
+MPCD               2 x 12.5/0.5      diode half of MPC while FC is high
+=================  ================  ================================================
+
+The loop also has a positive path through M2 itself (VBCS to G2 to Y). At DC its gain (gm2 times
+the resistance at Y, about 6) stays well below the replica's, and RB2 with CIN2 and RY with CY
+filter it. The phase margin is a row of our own (loop bench). With EN low VO is pulled to VDD.
+During fast charge VO is the gate of MPCD, a diode half of MPC fed by one IREF unit, so the loop
+starts near its expected point without loading the mirror line VP.
+
+Bias reference
+--------------
+
+Under a constant-gm reference the gain devices, which run near threshold, turn the rising
+reference current into gm almost one for one, so the gain rose 0.8 dB from -40 to 85 C. Scratch
+runs with ideal references showed the gain flat within 0.13 dB for a current that rises as
+T^0.5. The beta-multiplier core is four times wider (MN1 20/2, MN2 80/2, R1 5.2 kohm), so that
+it too works near threshold, and a fifth of IREF and ICAS comes from a VGS-over-R branch: MC1
+sets VR at its own VGS, which falls about 1.5 mV/K, MC2 follows it into RC (62 kohm), and the
+pfet diode MPC0 mirrors that current into IREF and ICAS. Over the process and resistor corners,
+-40 and 85 C and 1.62 and 1.98 V, the mid-band gain at code 8 then stays within -0.63 and
++0.27 dB of its value at 27 C and 1.8 V (scratch runs on the blocks' netlists), against -1.11
+and +0.74 dB before. At -40 C and 1.62 V the branch runs short of headroom, which leaves the
+low end of that range.
 
 Output load
 -----------
 
 At a fixed gain G the output resistors add F - 1 = 8 RD' / (G^2 Rs), so RD' wants to be small and
-the stage-1 transconductance large. RD is 32 ohm, so RD' is 31 ohm with half of the 2 kohm mixer
-resistance. Unequal RD3 and RD4 were tried and rejected, because the noise of M3 and M4 reaches the
+the stage-1 transconductance large. RD is 46 ohm from the kit's card, heads included (the heads
+are 43% of it and carry no temperature coefficient), so RD' is 44 ohm with half of the 2 kohm
+mixer resistance. At a gain of 12 dB (G = 4) the loads give F - 1 = 0.44, the largest single
+term. Unequal RD3 and RD4 were tried and rejected, because the noise of M3 and M4 reaches the
 outputs partly as common mode only while the two loads are equal.
