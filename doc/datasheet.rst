@@ -7,7 +7,13 @@ common-source stage on the same input senses the signal without the common-gate 
 asymmetric, capacitively cross-coupled combiner sums the two paths into a differential output,
 where the channel noise of the common-gate device leaves as common mode. A constant-gm bias sets
 every current, a 4-bit trim of the combiner tails sets the gain at production test, and the LNA
-wakes from power-down in under 0.5 us at every corner.
+wakes from power-down in under 1 us at every corner.
+
+The figures in the tables and plots of this sheet are from the clean-clone run of commit 2d8ac19,
+before the revision that holds M2's replica at its drain voltage, narrows the RF fingers and
+adds the temperature term of the reference. Only the production trim below describes the present
+design. The README gives the figures of the present design with the runs that made them, and
+this sheet is rebuilt from a new run with the model of the next revision.
 
 Pins
 ----
@@ -309,16 +315,17 @@ The die is trimmed once on the tester at 27 C and 1.8 V:
 1. Set TRIM to 8, release PD and wait 1 us.
 2. Measure the supply current and the gain at 0.9 GHz.
 3. ``dunwakelna.trim.pick_code`` moves the measured gain to mid-band and to each code by the
-   model's differences, and takes the code whose estimate lies nearest 12.45 dB. The model is
-   built from block runs at 27 C and 1.8 V.
-4. A die is rejected, not trimmed, when its supply current lies more than 15% from the model's
-   or when its best code would leave 11 to 13 dB.
+   differences of one typical model, and takes the code whose estimate lies nearest 12.45 dB.
+   The typical model is the design simulated at tt, 27 C and 1.8 V with no mismatch, so the
+   routine knows only what a tester knows.
+4. A die is rejected, not trimmed, when its supply current lies outside 0.55 to 1.75 times the
+   typical model's, or when its best code would leave 11 to 13 dB. The window holds the slow
+   and fast corners (0.88 and 1.18 times typical) and four sigmas of the mismatch spread.
 
-The target sits 0.45 dB above 12 dB because slow silicon loses about 1.2 dB from 27 C and 1.8 V
-to -40 C and 1.62 V, while fast silicon gains up to 0.5 dB. The picked code is then verified on
-transistors at every corner and mismatch sample (trim bench). The record of the search over all
-16 codes (doc/records/trim_search.txt) shows that the routine picks the code nearest the target
-at each corner.
+The picked code is then verified on transistors at every corner and mismatch sample (trim
+bench). The search over all 16 codes (doc/records/trim_search.txt) sets the routine's code
+beside the code nearest 12 dB at each corner's own supply and temperature, with the error of
+each.
 
 Power-down and wake-up
 ----------------------

@@ -87,6 +87,22 @@ def unquoted(text):
     return re.sub(r"'[^'\n]*'", lambda match: match.group(0).replace(" ", ""), text)
 
 
+def in_subcircuits(text):
+    """Each physical line with its words and the subcircuit that it stands in.
+
+    A .subckt line already belongs to its subcircuit and an .ends line still does; lines outside
+    every subcircuit get None.
+    """
+    subckt = None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            subckt = words[1].lower()
+        yield subckt, line, words
+        if words and words[0].lower() == ".ends":
+            subckt = None
+
+
 def _logical_lines(text):
     lines = []
     for raw in unquoted(text).splitlines():

@@ -1,6 +1,7 @@
 import os
 from pathlib import Path
 
+from dunwakelna import blocks
 from dunwakelna.data import MeasurementError, run
 from dunwakelna.noise import max_noise_figure
 from dunwakelna.deck import simulate
@@ -36,13 +37,7 @@ def without_coupling(text):
     """
     removed = {name: 0 for name in COUPLING}
     kept = []
-    subckt = None
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            subckt = words[1].lower()
-        elif words and words[0].lower() == ".ends":
-            subckt = None
+    for subckt, line, words in blocks.in_subcircuits(text):
         if len(words) >= 4 and words[0][0] in "xX" and words[3] == MIM:
             nets = {words[1].lower(), words[2].lower()}
             hit = [name for name, (schematic, extracted) in COUPLING.items()

@@ -59,13 +59,7 @@ def with_gate_resistance(text):
     # Plain resistors stand for the gate poly, which the extraction leaves out. They are noisy
     # at the circuit temperature, as the poly is.
     lines, inserted = [], []
-    subckt = None
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            subckt = words[1].lower()
-        elif words and words[0].lower() == ".ends":
-            subckt = None
+    for subckt, line, words in blocks.in_subcircuits(text):
         key = (subckt, words[0].lower()) if words else None
         if key in targets:
             name, finger, ohm = targets.pop(key)

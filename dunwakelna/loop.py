@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from dunwakelna import blocks
 from dunwakelna.data import MeasurementError, read_wrdata, run
 from dunwakelna.deck import simulate
 
@@ -35,19 +36,12 @@ def opened_at_control(text):
     Returns the new text, the hierarchical name of the OTA output and of the probe net under
     the core, and the number of fingers moved.
     """
-    lines = text.splitlines()
-    subckt = None
     moved = 0
     where = None
     out = []
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            subckt = words[1].lower()
-        elif words and words[0].lower() == ".ends":
-            if subckt in CONTROL_NET and moved and where == subckt:
-                out.append(f"vloop_probe {PROBE_NET} {CONTROL_NET[subckt]} dc 0 ac 1")
-            subckt = None
+    for subckt, line, words in blocks.in_subcircuits(text):
+        if words and words[0].lower() == ".ends" and moved and where == subckt:
+            out.append(f"vloop_probe {PROBE_NET} {CONTROL_NET[subckt]} dc 0 ac 1")
         if (subckt in CONTROL_NET and len(words) >= 6 and words[0][0] in "xX"
                 and words[5].lower() == "sky130_fd_pr__pfet_01v8"
                 and words[2].lower() == CONTROL_NET[subckt]

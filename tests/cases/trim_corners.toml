@@ -1,7 +1,7 @@
 # Figures of the production trim, typed in from
 #   signoff sim doc/records/trim_search.toml trim_search --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --samples 0
-# on the circuit of commit 99e227b (lna_core extracted, lna_bias and the logic from their
-# schematics). Replace every table from a new run of the same command when the circuit changes.
+# by make records (doc/records/trim_search.txt; lna_core extracted, lna_bias and the logic
+# from their schematics). Replace every table from a new run of the same command when the circuit changes.
 #
 # [typical] is the typical model (tt, no mismatch, 27 C, 1.8 V) as trim_search prints it:
 # current_ma is typical_current_ma, gain_test_db is typical_test_db (0.9 GHz, code 8) and
@@ -12,40 +12,40 @@
 # corner_code15_db, the mid-band gain of each code at the corner's own supply and temperature.
 
 [typical]
-current_ma = 9.8806
-gain_test_db = 11.9058
-gain_mid_db = [9.4922, 10.2643, 10.8282, 11.2577, 11.5953, 11.8670, 12.0900, 12.2757,
-           12.4326, 12.5663, 12.6814, 12.7810, 12.8677, 12.9434, 13.0097, 13.0676]
+current_ma = 10.5349
+gain_test_db = 12.5407
+gain_mid_db = [10.3692, 11.1269, 11.6762, 12.0928, 12.4195, 12.6823, 12.8979, 13.0778,
+           13.2299, 13.3599, 13.4722, 13.5698, 13.6553, 13.7307, 13.7973, 13.8565]
 
 [corner.tt]
-current_ma = 9.8806
-gain_test_db = 11.8641
-gain_mid_db = [9.4634, 10.2324, 10.7942, 11.2221, 11.5586, 11.8296, 12.0521, 12.2374,
-           12.3941, 12.5278, 12.6430, 12.7426, 12.8295, 12.9055, 12.9720, 13.0301]
+current_ma = 10.5349
+gain_test_db = 12.4863
+gain_mid_db = [10.3274, 11.0820, 11.6292, 12.0441, 12.3699, 12.6319, 12.8470, 13.0264,
+           13.1784, 13.3084, 13.4207, 13.5183, 13.6041, 13.6795, 13.7464, 13.8056]
 
 [corner.ss_cold]
-current_ma = 8.1593
-gain_test_db = 12.5114
-gain_mid_db = [8.7964, 9.6235, 10.2296, 10.6920, 11.0558, 11.3487, 11.5891, 11.7893,
-           11.9585, 12.1028, 12.2272, 12.3350, 12.4291, 12.5116, 12.5841, 12.6480]
+current_ma = 9.2475
+gain_test_db = 13.0242
+gain_mid_db = [10.0264, 10.8478, 11.4513, 11.9137, 12.2796, 12.5760, 12.8209, 13.0262,
+           13.2007, 13.3507, 13.4808, 13.5943, 13.6942, 13.7824, 13.8608, 13.9304]
 
 [corner.ff_hot]
-current_ma = 12.8341
-gain_test_db = 11.5942
-gain_mid_db = [9.6800, 10.4157, 10.9498, 11.3539, 11.6698, 11.9226, 12.1287, 12.2992,
-           12.4423, 12.5634, 12.6669, 12.7553, 12.8317, 12.8973, 12.9538, 13.0018]
+current_ma = 12.4349
+gain_test_db = 11.7345
+gain_mid_db = [9.6932, 10.4287, 10.9598, 11.3606, 11.6741, 11.9252, 12.1307, 12.3013,
+           12.4456, 12.5682, 12.6738, 12.7652, 12.8453, 12.9153, 12.9772, 13.0317]
 
 [corner.ss_hot]
-current_ma = 8.1593
-gain_test_db = 12.5114
-gain_mid_db = [10.2677, 11.0334, 11.5852, 12.0003, 12.3228, 12.5792, 12.7867, 12.9565,
-           13.0966, 13.2119, 13.3062, 13.3814, 13.4396, 13.4829, 13.5142, 13.5361]
+current_ma = 9.2475
+gain_test_db = 13.0242
+gain_mid_db = [10.6710, 11.4776, 12.0651, 12.5118, 12.8630, 13.1458, 13.3780, 13.5714,
+           13.7346, 13.8736, 13.9929, 14.0953, 14.1836, 14.2592, 14.3232, 14.3757]
 
 [corner.ff_cold]
-current_ma = 12.8341
-gain_test_db = 11.5942
-gain_mid_db = [9.4675, 10.2799, 10.8649, 11.3043, 11.6452, 11.9162, 12.1359, 12.3170,
-           12.4686, 12.5967, 12.7062, 12.8004, 12.8823, 12.9537, 13.0164, 13.0717]
+current_ma = 12.4349
+gain_test_db = 11.7345
+gain_mid_db = [9.9265, 10.6266, 11.1323, 11.5141, 11.8133, 12.0530, 12.2495, 12.4129,
+           12.5515, 12.6695, 12.7716, 12.8602, 12.9382, 13.0068, 13.0679, 13.1222]
 
 # Tester currents of the 30 mismatch samples at tt, the lowest and the highest, from
 #   signoff sim signoff/dunwakelna.toml trim --corner tt --samples 30

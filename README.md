@@ -5,9 +5,11 @@ LNA for 0.3 to 1.0 GHz with a single-ended input and a differential output. A co
 device sets the match, a common-source stage on the same input senses the signal without the
 common-gate noise, and an asymmetric, capacitively cross-coupled combiner sums the two paths so
 that the channel noise of the common-gate device leaves as a common-mode term. The common-source
-stage reuses its current in a pfet on top of the nfet, so both transconductances count. A
-constant-gm bias on res_high_po sets every current, a 4-bit trim DAC on the combiner tails sets
-the gain, and the macro wakes from power-down in well under a microsecond.
+stage reuses its current in a pfet on top of the nfet, so both transconductances count, and a
+slow loop holds the nfet's replica at the nfet's own drain voltage so that its current does not
+follow the supply. A constant-gm bias on res_high_po, with a fifth of its current from a
+VGS-over-R branch, sets every current, a 4-bit trim DAC on the combiner tails sets the gain, and
+the macro wakes from power-down in well under a microsecond.
 
 ```
           Rs 50R     pad 0.5 pF                        +------------------ lna_core ------------------+
@@ -20,9 +22,11 @@ the gain, and the macro wakes from power-down in well under a microsecond.
                                                      CX1: X to source of M4                     |    |
                                                      RS3, RS4 to bypassed tails T3, T4          |    |
                                            lna_trim  base + binary sinks on T3, T4 -------------+    |
-                                           lna_mirror replicas of M1, M2 and M2P, VCAS, IREF line    |
+                                           lna_mirror replicas of M1, M2P, M2's replica loop, VCAS,  |
+                                                      IREF line                                      |
                                                      +-----------------------------------------------+
-  lna_bias   beta multiplier, level-sensitive start-up, bias-valid sense, fast-charge one-shot
+  lna_bias   beta multiplier with a VGS-over-R branch, level-sensitive start-up, bias-valid sense,
+             fast-charge one-shot
   lna_ctrl   en = !pd, en_b = pd, tr = trim & en, fc = en & !fc_done (kit standard cells)
 ```
 
