@@ -49,6 +49,8 @@ gain_mid_db = [9.9265, 10.6266, 11.1323, 11.5141, 11.8133, 12.0530, 12.2495, 12.
 
 # Tester currents of the 30 mismatch samples at tt, the lowest and the highest, from
 #   signoff sim signoff/dunwakelna.toml trim --corner tt --samples 30
-# on the same circuit (tester_current_ma=8.2307..11.583, sigma 0.766).
+# on the circuit of commit 99e227b (tester_current_ma=8.2307..11.583, sigma 0.766, against a
+# typical 9.8806 mA then). That run was not repeated on the present circuit, whose typical
+# current is 10.535 mA. The sign-off's own mismatch run at tt trims every sample of it.
 [mismatch]
 current_ma = [8.2307, 11.5827]
