@@ -48,14 +48,19 @@ a later release.
 
 `make records` reruns the runs too long for CI into `doc/records/`: the trim ends at the five
 corners, every bench at the twelve crossings that no corner holds (doc/records/crossings.toml),
-the mismatch rows at ss_hot, the two-tone intermodulation at tt, and the search over all 16 codes
-against which the production trim is checked.
+the mismatch rows at ss_hot, the two-tone intermodulation at tt, the search over all 16 codes
+against which the production trim is checked, and the NF with the estimated poly gate
+resistances in series with the RF fingers (doc/records/gate_resistance.txt, and
+gate_resistance_before.txt for the 8 to 10 um fingers of commit 99e227b). The two-tone record
+is still the one of commit 99e227b: it was not rerun on this revision.
 
 The layout of lna_core is drawn by `layout/lna_core.tcl` with the kit's Magic device generators,
-968 by 258 um. `signoff run signoff/lna_core.toml` checks its DRC in KLayout and Magic, its LVS
+1530 by 298 um since the RF fingers were narrowed for gate resistance (a compact redraw is
+pending). `signoff run signoff/lna_core.toml` checks its DRC in KLayout and Magic, its LVS
 against the blocks' netlists, a gain row on the extracted core at the five corners, and two
 planted faults. The macro's configuration plants two more, RL1 drawn ten times short (caught by
-row nf_max) and the trim code not gated by the enable in lna_ctrl (caught by row logic_bench).
+row nf_low_supply_hot, because row nf_max itself stands in the pending list) and the trim code
+not gated by the enable in lna_ctrl (caught by row logic_bench).
 
 ## Sign-off
 
