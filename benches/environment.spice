@@ -4,8 +4,8 @@
 * under the CG current is that of a real winding.
 .subckt lna_pad RFIN VSS rwinding=1
 cpad RFIN VSS 0.5p
-lchoke RFIN winding 26n
-rloss RFIN winding 1062
+lchoke RFIN winding 24n
+rloss RFIN winding 980
 rwinding winding VSS {rwinding}
 .ends lna_pad
 

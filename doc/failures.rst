@@ -262,3 +262,13 @@ Narrow fingers cost gain and NF on the extracted core
    G3 costs 0.7 dB of gain at 1 GHz and 0.26 dB of NF at ss_hot. The trim bench on the extracted
    core at ss_hot read NF 4.49 to 4.53 dB against 4.38 dB before, and gain_min at ss_cold
    10.17 dB.
+
+S11 and the loop's margin missed on the first clean-clone run of the revision
+   The CI run of commit fd9e1bc (extracted core) read S11 -7.84 dB at 1 GHz at ss_cold, where the
+   match had slid low with the narrow fingers' capacitance (-27 dB at 0.5 GHz), and the replica
+   loop's phase margin 31.5 to 40.3 degrees, against 66 to 73 on the schematic: DR2, the loop's
+   high-impedance node, runs on a track from MR2 in the middle of M2 to the OTA at the far end of
+   the 1530 um row. Fix: the choke from 26 to 24 nH (its loss resistor kept at Q 10, 980 ohm),
+   and CCO from 3.6 to 10.8 pF. The sp and loop benches on the extracted core at the five
+   corners then read S11 -8.08 dB at worst (ss_cold) and a phase margin of 55 to 64 degrees
+   with unity gain at 9 to 17 MHz.
