@@ -32,19 +32,43 @@ the macro wakes from power-down in well under a microsecond.
 
 ## Results
 
-The datasheet, doc/datasheet.rst, has the pins, the operating conditions, every row of the
-specification at every corner with the view and the run that made it, the production trim, the
-wake-up and power-down behaviour, the model and the plots. Every figure there is from
-`signoff run signoff/dunwakelna.toml` in the run that `.ci/run` makes, on the extracted layout of
-lna_core with lna_bias and the logic from their schematics.
+The datasheet, doc/datasheet.rst, has the pins, the operating conditions, the production trim,
+the wake-up and power-down behaviour and the model. Its tables and plots are still from the run
+of commit 2d8ac19, before the revision below, and are rebuilt with the next revision of the
+model.
 
-Every binding row, the model's agreement and the four logic rows are met at the five corners.
-One row of our own, the gain after trim at 85 C and 1.98 V with slow devices (13.28 dB against
-13 dB), is missed after three recorded attempts, and so is one of 30 mismatch samples at ss_hot
-in a record outside CI (NF 4.51 dB against 4.5 dB). The stretch rows for NF (3.5 dB), power
-(10 mW) and IIP3 (-10 dBm, from the model) are missed too, with no attempt aimed at them. All of
-these stand in `signoff/pending` with their best figures and reasons, beside the second band of
-a later release.
+The figures below are from the clean-clone CI run of commit fd9e1bc (`signoff run
+signoff/dunwakelna.toml`, lna_core extracted, lna_bias and the logic from their schematics),
+worst corner first:
+
+| Row | Figure | Limit |
+|---|---|---|
+| gain_min | 10.35 dB at ss_cold | at least 10 dB |
+| nf_max | 4.59 dB at ss_hot (pending) | at most 4.5 dB |
+| gain_trimmed | 11.91 to 12.55 dB | 11 to 13 dB |
+| gain_trimmed_high_supply_hot | 12.97 dB at ss_hot, 1.98 V | 11 to 13 dB |
+| wakeup | 614 ns at ss_cold | at most 1000 ns |
+| pd_current | 0.19 uA at ff_hot | at most 5 uA |
+| power | 18.96 mW at tt | at most 20 mW |
+| stability_k | 57.6 at ss_cold | above 1 |
+| model_agreement | 0.051 dB | at most 0.5 dB |
+| headroom_vds_margin | 100 mV at ff_hot, 1.62 V | at least 50 mV |
+| nf_mismatch, gain_mismatch | 3.91 dB, 10.95 dB over 30 samples at tt | 4.5 dB, 10 dB |
+
+That run missed s11_max (-7.84 dB at 1 GHz at ss_cold) and loop_phase_margin (31.5 to 40.3
+degrees). The choke went to 24 nH and CCO to 10.8 pF in commit 3a2e268, after which `signoff sim
+signoff/dunwakelna.toml loop sp` on the extracted core at the five corners read S11 -8.08 dB at
+worst and a phase margin of 55 to 64 degrees. The whole CI was not rerun on that commit before
+this text was written.
+
+NF at ss_hot stands in `signoff/pending` with three recorded attempts: the narrow RF fingers
+that take the gate resistance out (gm Rg at most 0.045, doc/records/gate_resistance.txt) add
+wiring capacitance on the long device row, and the extraction holds no gate resistance, so the
+wider fingers of the previous design looked better in simulation (4.38 dB) while their estimated
+gate resistance put them at 4.98 dB. The stretch rows for NF (3.5 dB), power (10 mW) and IIP3
+(-10 dBm, from the model) are missed, with no attempt aimed at them. The pending list also holds
+the misses of the crossings record, the redraw of the core, the layout of lna_bias, the model
+from block runs and the rebuilt datasheet.
 
 `make records` reruns the runs too long for CI into `doc/records/`: the trim ends at the five
 corners, every bench at the twelve crossings that no corner holds (doc/records/crossings.toml),
@@ -86,8 +110,9 @@ packages and builds the netlists first.
 `lna_ctrl` with Yosys onto sky130_fd_sc_hd, then converts the gate netlist into
 `build/logic/lna_ctrl.spice`. CI
 (`.ci/run`) builds, runs `make check` and then `signoff run` on each configuration in `signoff/`.
-The whole of `.ci/run` took 725 s of wall time on 8 cores, in a clean clone of commit 2d8ac19
-with an empty HOME.
+The CI run of commit fd9e1bc, in a clean clone with an empty HOME on 8 cores shared with a
+record run, ended after about 52 minutes at the macro's sign-off with SIGNOFF FAIL on s11_max
+and loop_phase_margin, before the drawn core's configuration ran.
 
 The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog,
 Verilator, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under
