@@ -271,4 +271,8 @@ S11 and the loop's margin missed on the first clean-clone run of the revision
    the 1530 um row. Fix: the choke from 26 to 24 nH (its loss resistor kept at Q 10, 980 ohm),
    and CCO from 3.6 to 10.8 pF. The sp and loop benches on the extracted core at the five
    corners then read S11 -8.08 dB at worst (ss_cold) and a phase margin of 55 to 64 degrees
-   with unity gain at 9 to 17 MHz.
+   with unity gain at 9 to 17 MHz. The wake-up bench with the larger CCO then failed at ss_cold
+   and ss_hot, because the loop had not settled by the end of the 1.5 us run (supply current 15%
+   and 24% off its operating point), so CCO went back to 3.6 pF and the phase margin stands in
+   the pending list. The choke stays at 24 nH (trim bench at four corners: gain_min 10.37 dB,
+   NF at ss_hot 4.57 dB).

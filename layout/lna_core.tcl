@@ -85,7 +85,7 @@ sz MUPC  16   0.5  1
 sz MSPC  2    0.15 1
 sz RSA   9.75
 sz RSB   9.75
-sz CCO   30 30 6
+sz CCO   30 30 2
 sz RY    40
 sz CY    15 15 1
 sz MPUO  1    0.15 1

@@ -238,10 +238,10 @@ C {devices/lab_pin.sym} 940 1540 0 0 {name=l165 lab=IREF}
 C {devices/lab_pin.sym} 980 1570 0 1 {name=l166 lab=VSS}
 C {devices/lab_pin.sym} 980 1540 0 1 {name=l167 lab=VSS}
 T {OTA tail, one 20 uA unit} 900 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1540 0 0 {name=CCO W=30 L=30 MF=6 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1540 0 0 {name=CCO W=30 L=30 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1510 0 0 {name=l168 lab=VO}
 C {devices/lab_pin.sym} 1280 1570 0 0 {name=l169 lab=VDD}
-T {10.8 pF, unity gain under the pole of DR2's long track} 1220 1590 0 0 0.2 0.2 {}
+T {3.6 pF, 66 deg or more on the schematic, 31 to 40 deg extracted} 1220 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1600 1540 0 0 {name=RY L=40 mult=1 model=res_high_po_0p69 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1510 0 0 {name=l170 lab=Y}
 C {devices/lab_pin.sym} 1600 1570 0 0 {name=l171 lab=YS}

@@ -56,10 +56,11 @@ worst corner first:
 | nf_mismatch, gain_mismatch | 3.91 dB, 10.95 dB over 30 samples at tt | 4.5 dB, 10 dB |
 
 That run missed s11_max (-7.84 dB at 1 GHz at ss_cold) and loop_phase_margin (31.5 to 40.3
-degrees). The choke went to 24 nH and CCO to 10.8 pF in commit 3a2e268, after which `signoff sim
-signoff/dunwakelna.toml loop sp` on the extracted core at the five corners read S11 -8.08 dB at
-worst and a phase margin of 55 to 64 degrees. The whole CI was not rerun on that commit before
-this text was written.
+degrees). The choke then went to 24 nH, after which `signoff sim signoff/dunwakelna.toml sp` on
+the extracted core at the five corners read S11 -8.08 dB at worst. A larger CCO (10.8 pF) gave
+the loop 55 to 64 degrees but slowed the wake-up past its run at ss_cold and ss_hot, so it was
+taken back and loop_phase_margin stands pending. The whole CI was not rerun after these changes
+before this text was written.
 
 NF at ss_hot stands in `signoff/pending` with three recorded attempts: the narrow RF fingers
 that take the gate resistance out (gm Rg at most 0.045, doc/records/gate_resistance.txt) add
