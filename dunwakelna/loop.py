@@ -15,7 +15,7 @@ from dunwakelna.deck import simulate
 # a copy of the netlist: it carries only the test signal and leaves the operating point alone.
 CONTROL_NET = {"lna_mirror": "vo", "lna_core": "xmirror_vo"}
 PROBE_NET = "loop_probe"
-MPC_SOURCE_DRAIN = {"lna_mirror": {"vdd", "vbcs"}, "lna_core": {"vdd", "vbcs"}}
+MPC_CHANNEL = {"vdd", "vbcs"}
 
 LOOP = """
 .param code={code}
@@ -45,7 +45,7 @@ def opened_at_control(text):
         if (subckt in CONTROL_NET and len(words) >= 6 and words[0][0] in "xX"
                 and words[5].lower() == "sky130_fd_pr__pfet_01v8"
                 and words[2].lower() == CONTROL_NET[subckt]
-                and {words[1].lower(), words[3].lower()} == MPC_SOURCE_DRAIN[subckt]):
+                and {words[1].lower(), words[3].lower()} == MPC_CHANNEL):
             if where not in (None, subckt):
                 raise MeasurementError("the control device is found both in lna_mirror and in lna_core")
             where = subckt
