@@ -87,6 +87,7 @@ sz RSA   9.75
 sz RSB   9.75
 sz CCO   30 30 2
 sz RY    40
+sz RZ    3.2
 sz CY    15 15 1
 sz MPUO  1    0.15 1
 sz MIFN  1    0.15 1
@@ -388,6 +389,7 @@ ccgroup nfet_01v8 {{MA NA SA YS} {MB VO SB DR2}} {}
 res1 RSA 0p69 NT SA
 res1 RSB 0p69 NT SB
 res1 RY 0p69 YS Y
+res1 RZ 0p69 VZ VO
 rail_end
 set X [expr {$X + 2.0}]
 rail_start VDD
@@ -422,9 +424,9 @@ foreach r $rails {
 # One metal3 track a net in the device band, bottom to top, then in the MIM band. Quiet nets
 # stand between the RF ones where the order allows.
 set DEVNETS {VSS D3B OUTP D30 OUTN D31 D32 D33 D4B D40 D41 D42 D43 D1 DR1 DN1 DR2 VP SF2 NR2 NFP
-    NRP NA SA SB NT VO NPC NSPC YS NCAS EN TR0 TR1 TR2 TR3 EN_B FC FCB IREF VBCG VBCS VBCP VDD ICAS G1 RFIN
+    NRP NA SA SB NT VO VZ NPC NSPC YS NCAS EN TR0 TR1 TR2 TR3 EN_B FC FCB IREF VBCG VBCS VBCP VDD ICAS G1 RFIN
     G2 G2P X G3 Y G4 S3 T3 S4 T4}
-set MIMNETS {VSS YS VO VDD ICAS G1 RFIN G2 G2P X G3 Y G4 S3 T3 S4 T4}
+set MIMNETS {VSS YS VZ VDD ICAS G1 RFIN G2 G2P X G3 Y G4 S3 T3 S4 T4}
 proc tw {net} { if {$net in {VSS VDD}} { return 2.0 } else { return 0.6 } }
 set y [expr {$YTOP + 3.0}]
 foreach n $DEVNETS { set y [expr {$y + [tw $n] / 2.0}]; set TY(dev,$n) $y; set y [expr {$y + [tw $n] / 2.0 + 0.9}] }
@@ -497,7 +499,7 @@ mim CT3 T3 VSS [mid MS3B MS43]
 mim CT4 T4 VSS
 mim CCAS ICAS VSS [mid MN1C MPDC]
 mim CY YS VSS [mid MA]
-mim CCO VO VDD [mid MPC]
+mim CCO VZ VDD [mid MPC]
 
 # DROPS, JUMPERS AND TRACKS
 set FAIL 0

@@ -239,9 +239,9 @@ C {devices/lab_pin.sym} 980 1570 0 1 {name=l166 lab=VSS}
 C {devices/lab_pin.sym} 980 1540 0 1 {name=l167 lab=VSS}
 T {OTA tail, one 20 uA unit} 900 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1540 0 0 {name=CCO W=30 L=30 MF=2 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 1510 0 0 {name=l168 lab=VO}
+C {devices/lab_pin.sym} 1280 1510 0 0 {name=l168 lab=VZ}
 C {devices/lab_pin.sym} 1280 1570 0 0 {name=l169 lab=VDD}
-T {3.6 pF, 66 deg or more on the schematic, 31 to 40 deg extracted} 1220 1590 0 0 0.2 0.2 {}
+T {3.6 pF, with RZ a zero near 22 MHz} 1220 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1600 1540 0 0 {name=RY L=40 mult=1 model=res_high_po_0p69 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1510 0 0 {name=l170 lab=Y}
 C {devices/lab_pin.sym} 1600 1570 0 0 {name=l171 lab=YS}
@@ -301,3 +301,8 @@ C {devices/lab_pin.sym} 620 1980 0 0 {name=l204 lab=FC}
 C {devices/lab_pin.sym} 660 2010 0 1 {name=l205 lab=VSS}
 C {devices/lab_pin.sym} 660 1980 0 1 {name=l206 lab=VSS}
 T {source switch of MUPC} 580 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 960 1980 0 0 {name=RZ L=3.2 mult=1 model=res_high_po_0p69 spiceprefix=X}
+C {devices/lab_pin.sym} 960 1950 0 0 {name=l207 lab=VO}
+C {devices/lab_pin.sym} 960 2010 0 0 {name=l208 lab=VZ}
+C {devices/lab_pin.sym} 940 1980 0 0 {name=l209 lab=VSS}
+T {2 kohm, zero of CCO against the pole of DR2's track} 900 2030 0 0 0.2 0.2 {}
