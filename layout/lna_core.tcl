@@ -31,8 +31,8 @@ sz RG3   20.6
 sz RG4   20.6
 sz RS3   4.11
 sz RS4   10.4
-sz RD3   1.2
-sz RD4   1.2
+sz RD3   0.79
+sz RD4   0.79
 sz CC3   30 25 2
 sz CC4   30 25 2
 sz CX2   30 30 22
@@ -40,26 +40,34 @@ sz CX1   30 33 3
 sz CT3   30 30 8
 sz CT4   30 33 2
 # lna_trim
-sz MS3B  4.8  0.15 36
-sz MU3B  16   0.5  36
-sz MS30  4.8  0.15 9
-sz MU30  16   0.5  9
-sz MS31  4.8  0.15 18
-sz MU31  16   0.5  18
-sz MS32  4.8  0.15 36
-sz MU32  16   0.5  36
-sz MS33  4.8  0.15 72
-sz MU33  16   0.5  72
-sz MS4B  5.6  0.15 5
-sz MU4B  16   0.5  5
-sz MS40  5.6  0.15 1
-sz MU40  16   0.5  1
-sz MS41  5.6  0.15 2
-sz MU41  16   0.5  2
-sz MS42  5.6  0.15 4
-sz MU42  16   0.5  4
-sz MS43  5.6  0.15 8
-sz MU43  16   0.5  8
+sz MS3B  4.8  0.15 54
+sz MU3B  16   0.5  54
+sz MS30  4.8  0.15 6
+sz MU30  16   0.5  6
+sz MS31  4.8  0.15 12
+sz MU31  16   0.5  12
+sz MS32  4.8  0.15 24
+sz MU32  16   0.5  24
+sz MS33  4.8  0.15 48
+sz MU33  16   0.5  48
+sz MS4B  2.8  0.15 1
+sz MU4B  8    0.5  1
+sz MS40  2.8  0.15 1
+sz MU40  8    0.5  1
+sz MS41  2.8  0.15 2
+sz MU41  8    0.5  2
+sz MS42  2.8  0.15 4
+sz MU42  8    0.5  4
+sz MS43  2.8  0.15 8
+sz MU43  8    0.5  8
+sz MIN0  1    0.15 1
+sz MIN1  1    0.15 1
+sz MIN2  1    0.15 1
+sz MIN3  1    0.15 1
+sz MIP0  2    0.15 1
+sz MIP1  2    0.15 1
+sz MIP2  2    0.15 1
+sz MIP3  2    0.15 1
 # lna_mirror
 sz MN0   16   0.5  2
 sz MN1   16   0.5  2
@@ -347,18 +355,19 @@ res1 RG4 0p69 G4 VDD
 railtap
 
 # Trim switches
-foreach b {B 0 1 2 3} gate {EN TR0 TR1 TR2 TR3} {
-    dev MS3$b nfet_01v8 T3 $gate D3$b
-    dev MS4$b nfet_01v8 T4 $gate D4$b
+# The T4 bits switch on the complements of the code, so T4 falls as T3 rises.
+foreach b {B 0 1 2 3} gate3 {EN TR0 TR1 TR2 TR3} gate4 {EN TRB0 TRB1 TRB2 TRB3} {
+    dev MS3$b nfet_01v8 T3 $gate3 D3$b
+    dev MS4$b nfet_01v8 T4 $gate4 D4$b
 }
+foreach k {0 1 2 3} { dev MIN$k nfet_01v8 TRB$k TR$k VSS }
 railtap
 
 # Trim sinks and IREF mirrors
 # The finger ratios to the diode MN0 set the tail currents (MU*), the replica currents (MNP,
 # MN1) and the OTA tail (MTO), so all of them are 16/0.5 fingers in one row mirrored about MN0.
-# The odd fingers of MU4B, MU40 and MTO stand side by side on the axis, which leaves MU40 on
-# the common centroid, MU4B 1.1 um and MTO 5.5 um off it. MNPF, whose source comb is wider,
-# sits 0.6 um off, which only shifts the fast charge of VBCP.
+# T4's half units are 8/0.5 fingers in the same row. The odd fingers of MU4B, MU40 and MTO
+# stand side by side on the axis.
 ccgroup nfet_01v8 {{MU33 D33 VSS} {MU43 D43 VSS} {MU32 D32 VSS} {MU42 D42 VSS} {MU31 D31 VSS}
     {MU41 D41 VSS} {MU3B D3B VSS} {MU4B D4B VSS} {MU30 D30 VSS} {MU40 D40 VSS} {MTO NT VSS}
     {MNPF VBCP NFP} {MN1 DN1 VSS} {MNP VBCP VSS} {MN0 IREF VSS}} IREF {} 1
@@ -412,6 +421,7 @@ dev MPDP pfet_01v8 VP EN VDD
 dev MIFP pfet_01v8 FCB FC VDD
 dev MPCD pfet_01v8 NPC VO VDD
 dev MTPP pfet_01v8 VO FCB NPC
+foreach k {0 1 2 3} { dev MIP$k pfet_01v8 TRB$k TR$k VDD }
 rail_end
 set XROW $X
 
@@ -424,7 +434,7 @@ foreach r $rails {
 # One metal3 track a net in the device band, bottom to top, then in the MIM band. Quiet nets
 # stand between the RF ones where the order allows.
 set DEVNETS {VSS D3B OUTP D30 OUTN D31 D32 D33 D4B D40 D41 D42 D43 D1 DR1 DN1 DR2 VP SF2 NR2 NFP
-    NRP NA SA SB NT VO VZ NPC NSPC YS NCAS EN TR0 TR1 TR2 TR3 EN_B FC FCB IREF VBCG VBCS VBCP VDD ICAS G1 RFIN
+    NRP NA SA SB NT VO VZ NPC NSPC YS NCAS EN TR0 TR1 TR2 TR3 TRB0 TRB1 TRB2 TRB3 EN_B FC FCB IREF VBCG VBCS VBCP VDD ICAS G1 RFIN
     G2 G2P X G3 Y G4 S3 T3 S4 T4}
 set MIMNETS {VSS YS VZ VDD ICAS G1 RFIN G2 G2P X G3 Y G4 S3 T3 S4 T4}
 proc tw {net} { if {$net in {VSS VDD}} { return 2.0 } else { return 0.6 } }

@@ -2,6 +2,6 @@
 xcg VDD VSS RFIN X VBCG ICAS EN_B FC lna_cg
 xcs VDD VSS RFIN Y VBCS EN_B FC VBCP EN FCB lna_cs
 xcomb VDD VSS X Y OUTP OUTN T3 T4 lna_comb
-xtrim VSS T3 T4 IREF EN TR0 TR1 TR2 TR3 lna_trim
+xtrim VDD VSS T3 T4 IREF EN TR0 TR1 TR2 TR3 lna_trim
 xmirror VDD VSS IREF ICAS VBCG VBCS EN EN_B FC VBCP Y FCB lna_mirror
 .ends lna_core

@@ -7,9 +7,12 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 140 {}
+B 4 -80 -40 80 140 {}
 T {@symname} -60 145 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.25 0.25 {}
+L 7 -80 -20 -100 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=VDD dir=inout}
+T {VDD} -75 -26 0 0 0.15 0.15 {}
 L 7 -80 0 -100 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VSS dir=inout}
 T {VSS} -75 -6 0 0 0.15 0.15 {}
