@@ -49,6 +49,40 @@ def simulate_alone(folder, name, body, minutes=30, header=None):
     return done.stdout
 
 
+# PLAIN BENCHES
+# A plain deck of benches/ runs here at a code of its own, with the cells and the header that
+# signoff gives a command. Its includes are made absolute, since the run happens elsewhere.
+
+def deck_at_code(path, code, netlist=None):
+    """The lines of the plain deck at path after its title, with its parameter code set to code."""
+    if not isinstance(code, int) or code not in range(16):
+        raise MeasurementError(f"code {code!r} is not one of 0 to 15")
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    if not os.environ.get("PDK_ROOT"):
+        raise MeasurementError("PDK_ROOT is not set")
+    lines = path.read_text().splitlines()[1:]
+    settings = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".include" and len(words) == 2:
+            included = Path(words[1].strip("\"'"))
+            lines[index] = f'.include "{included if included.is_absolute() else (path.parent / included).resolve()}"'
+        elif keyword == ".param":
+            line, count = re.subn(r"(?i)(?<![\w.])(code\s*=\s*)[^\s{}']+", rf"\g<1>{code}", line)
+            settings += count
+            lines[index] = line
+        elif keyword == ".end":
+            lines = lines[:index]
+            break
+    if settings != 1:
+        raise MeasurementError(f"{path} sets the parameter code {settings} times, not once")
+    kit_cells = Path(os.environ["PDK_ROOT"], KIT_CELLS)
+    return "\n".join([f'.include "{netlist or os.environ["SIGNOFF_NETLIST"]}"', f'.include "{kit_cells}"', *lines, ""])
+
+
 def values(text, tag):
     """Values of the lines 'tag name value' that a deck echoed, by name."""
     found = {}

@@ -1,11 +1,12 @@
 import math
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from dunwakelna import model
+from dunwakelna import model, sparams
 from dunwakelna.data import MeasurementError, run
-from dunwakelna.deck import simulate, values
+from dunwakelna.deck import ROOT, deck_at_code, simulate, simulate_alone, values
 from dunwakelna.noise import max_noise_figure
 
 # Slow silicon loses about 1.2 dB from 27 C and 1.8 V to -40 C and 1.62 V, while fast silicon
@@ -17,6 +18,9 @@ TEST_CODE = 8
 TEST_TEMP = 27
 TEST_VDD = 1.8
 CODES = range(16)
+S11_BAND = (0.3e9, 1.0e9)
+K_BAND = (10e6, 6e9)
+SP_DECK = ROOT / "benches" / "sp.sp"
 
 # A die whose supply current lies outside this window, as a ratio to the typical model's, or
 # whose best code would leave the trimmed-gain window of the specification, is rejected rather
@@ -142,13 +146,26 @@ noise v(outp,outn) v.xfix.vs lin 61 0.4g 1.0g
 setplot noise1
 wrdata noise.dat onoise_spectrum inoise_spectrum
 destroy all
-alterparam code = 8
+{untrimmed}.endc
+"""
+
+# Mid-scale code before trim, which the corners print and the mismatch samples leave out
+UNTRIMMED = """alterparam code = 8
 reset
 ac lin 1 {mid_band} {mid_band}
 let gain = db(2*(v(outp)-v(outn)))
 echo "check gain_untrimmed $&gain"
-.endc
 """
+
+
+def check_deck(code, untrimmed=True):
+    return CHECK.format(code=code, mid_band=MID_BAND, untrimmed=UNTRIMMED.format(mid_band=MID_BAND) if untrimmed else "")
+
+
+def s_parameters(folder, code):
+    """S11 and K of the sp bench's circuit at code: DC-blocked ports, pad and choke, no mixer model."""
+    simulate_alone(folder, "sp", deck_at_code(SP_DECK, code))
+    return sparams.figures(Path(folder) / "sp.dat", S11_BAND, K_BAND)
 
 
 # TYPICAL MODEL
@@ -198,20 +215,66 @@ def typical_header(folder):
     return header
 
 
-def tester_model(folder, netlist_text):
-    """The typical model at the tester, from block simulations of netlist_text at tt, 27 C and 1.8 V."""
-    parameters = model.characterise(folder, netlist_text, vdd=TEST_VDD, temp=TEST_TEMP, noise_and_distortion=False,
-                                    header=typical_header(folder))
-    return TrimModel(
-        gain_mid_db={code: model.gain_db(parameters, MID_BAND, code) for code in CODES},
-        gain_test_db=model.gain_db(parameters, TEST_FREQUENCY, TEST_CODE),
-        current_ma=parameters.supply_ma)
+# Every code is run at three points, so that mid-band falls at the centre of the sweep and the
+# test frequency at its end, and one operating point gives both. The supply current takes an
+# operating point of its own at the test code.
+SWEEP_START = 2 * MID_BAND - TEST_FREQUENCY
+TYPICAL_NAMES = [f"code{code}_db" for code in CODES] + ["test_db", "current_ma", "mid_hz", "test_hz"]
+FREQUENCY_TOLERANCE = 1e-6  # relative
 
 
-def production_trim(folder, netlist_text):
+def typical_sweep():
+    lines = [".control", "set num_threads=1"]
+    for code in CODES:
+        lines += [f"alterparam code = {code}", "reset"]
+        if code == TEST_CODE:
+            lines += ["op", "let current = -i(vdd) * 1000", 'echo "typical current_ma $&current"', "destroy all"]
+        lines += [f"ac lin 3 {SWEEP_START:.6g} {TEST_FREQUENCY:.6g}", "let gain = db(2*(v(outp)-v(outn)))",
+                  "let mid = gain[1]", f'echo "typical code{code}_db $&mid"']
+        if code == TEST_CODE:
+            lines += ["let test = gain[2]", 'echo "typical test_db $&test"',
+                      "let mid_hz = real(frequency[1])", 'echo "typical mid_hz $&mid_hz"',
+                      "let test_hz = real(frequency[2])", 'echo "typical test_hz $&test_hz"']
+        lines.append("destroy all")
+    return "\n".join([*lines, ".endc", ""])
+
+
+def typical_model(text):
+    """The TrimModel from the lines 'typical NAME VALUE' that the sweep echoed, each exactly once."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "typical":
+            continue
+        if len(words) != 3 or words[1] not in TYPICAL_NAMES:
+            raise TrimError(f"cannot read the line {line.strip()!r} of the typical sweep")
+        if words[1] in found:
+            raise TrimError(f"the typical sweep printed {words[1]} twice")
+        try:
+            found[words[1]] = float(words[2])
+        except ValueError:
+            raise TrimError(f"cannot read the line {line.strip()!r} of the typical sweep") from None
+        if not math.isfinite(found[words[1]]):
+            raise TrimError(f"the typical sweep printed {words[1]} as {words[2]}")
+    missing = [name for name in TYPICAL_NAMES if name not in found]
+    if missing:
+        raise TrimError(f"the typical sweep printed no {', '.join(missing)}")
+    for name, frequency in (("mid_hz", MID_BAND), ("test_hz", TEST_FREQUENCY)):
+        if abs(found[name] / frequency - 1) > FREQUENCY_TOLERANCE:
+            raise TrimError(f"the typical sweep put {name} at {found[name]:g} Hz, not {frequency:g} Hz")
+    return TrimModel(gain_mid_db={code: found[f"code{code}_db"] for code in CODES}, gain_test_db=found["test_db"],
+                     current_ma=found["current_ma"])
+
+
+def tester_model(folder):
+    """The typical model at the tester: the whole design at every code under the kit's tt section."""
+    return typical_model(simulate(folder, "typical", typical_sweep(), header=typical_header(folder)))
+
+
+def production_trim(folder):
     """The tester's two measurements of the die, the typical model, and the code they pick."""
     tester = measured(simulate(folder, "tester", TESTER), "tester", ["current_ma", "gain_db"])
-    trim_model = tester_model(folder, netlist_text)
+    trim_model = tester_model(folder)
     return tester, trim_model, pick_code(tester["current_ma"], tester["gain_db"], trim_model)
 
 
@@ -223,28 +286,61 @@ def measured(text, tag, names):
     return found
 
 
+# MISMATCH SAMPLE OR CORNER
+# signoff leaves SIGNOFF_SEED empty at a corner and sets it to the sample's seed (1 or more), ends
+# the header's first line with "sample SEED", and takes the kit's mismatch section, which turns
+# MC_MM_SWITCH on. All three must agree, or the run cannot tell what it is.
+
+def mismatch_sample(seed, header_text):
+    """True for a mismatch sample, False for a corner, from SIGNOFF_SEED and the header's text."""
+    if seed is None:
+        raise TrimError("SIGNOFF_SEED is not set, so the run cannot tell a mismatch sample from a corner")
+    seed = seed.strip()
+    if seed and not (seed.isdigit() and int(seed) > 0):
+        raise TrimError(f"SIGNOFF_SEED is {seed!r}, neither empty nor a seed")
+    lines = header_text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise TrimError("the header does not begin with its title line")
+    title = lines[0][1:].split()
+    titled = len(title) >= 3 and title[-2] == "sample"
+    if titled and title[-1] != seed:
+        raise TrimError(f"the header's title {lines[0]!r} names another sample than SIGNOFF_SEED {seed!r}")
+    switches = re.findall(r"(?im)^\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$", header_text)
+    if len(switches) != 1 or switches[0] not in ("0", "1"):
+        raise TrimError(f"the header sets MC_MM_SWITCH as {switches or 'nothing'}, not once to 0 or 1")
+    if not bool(seed) == titled == (switches[0] == "1"):
+        raise TrimError(f"SIGNOFF_SEED {seed!r}, the title {lines[0]!r} and MC_MM_SWITCH={switches[0]} disagree "
+                        "on whether this run is a mismatch sample")
+    return bool(seed)
+
+
 def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    sample = mismatch_sample(os.environ.get("SIGNOFF_SEED"), Path(os.environ["SIGNOFF_HEADER"]).read_text())
 
-    tester, trim_model, code = production_trim(folder, netlist)
-    reach = code_sweep(folder, "reach", (0, 15))
-
-    check = measured(simulate(folder, "check", CHECK.format(code=code, mid_band=MID_BAND)), "check",
-                     ["gain_min", "gain_mid", "gain_untrimmed"])
+    tester, trim_model, code = production_trim(folder)
+    wanted = ["gain_min", "gain_mid"] + ["gain_untrimmed"] * (not sample)
+    check = measured(simulate(folder, "check", check_deck(code, untrimmed=not sample)), "check", wanted)
     nf = max_noise_figure(folder / "noise.dat", float(os.environ["SIGNOFF_TEMP"]), 50.0, 0.4e9, 1.0e9)
 
-    print(f"tester_current_ma = {tester['current_ma']:.4f}")
-    print(f"tester_gain_db = {tester['gain_db']:.4f}")
-    print(f"typical_current_ma = {trim_model.current_ma:.4f}")
-    print(f"model_code_estimate_db = {code_estimates(tester['gain_db'], trim_model)[code]:.4f}")
+    figures = {
+        "tester_current_ma": tester["current_ma"],
+        "tester_gain_db": tester["gain_db"],
+        "typical_current_ma": trim_model.current_ma,
+        "model_code_estimate_db": code_estimates(tester["gain_db"], trim_model)[code],
+        "gain_trimmed_db": check["gain_mid"],
+        "gain_min_db": check["gain_min"],
+        "nf_max_db": nf,
+    }
+    if not sample:
+        reach = code_sweep(folder, "reach", (0, 15))
+        matching = s_parameters(folder, code)
+        figures |= {"gain_untrimmed_db": check["gain_untrimmed"], "code0_db": reach[0], "code15_db": reach[15],
+                    "s11_max_db": matching["s11_max_db"], "k_min": matching["k_min"]}
+
     print(f"code = {code}")
-    print(f"code0_db = {reach[0]:.4f}")
-    print(f"code15_db = {reach[15]:.4f}")
-    print(f"gain_trimmed_db = {check['gain_mid']:.4f}")
-    print(f"gain_min_db = {check['gain_min']:.4f}")
-    print(f"nf_max_db = {nf:.4f}")
-    print(f"gain_untrimmed_db = {check['gain_untrimmed']:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

@@ -15,9 +15,8 @@ def nearest(gains, target):
 
 def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
 
-    tester, typical, routine = trim.production_trim(folder, netlist)
+    tester, typical, routine = trim.production_trim(folder)
     at_corner = trim.code_sweep(folder, "search_corner", trim.CODES, conditions="")
     best = nearest(at_corner, CORNER_TARGET_DB)
 

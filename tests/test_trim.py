@@ -1,4 +1,5 @@
 import math
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -6,8 +7,8 @@ import pytest
 
 from dunwakelna.data import MeasurementError
 from dunwakelna.deck import values
-from dunwakelna.trim import (CURRENT_WINDOW, GAIN_WINDOW_DB, TrimError, TrimModel, measured, pick_code,
-                             typical_header, typical_section)
+from dunwakelna.trim import (CURRENT_WINDOW, GAIN_WINDOW_DB, TrimError, TrimModel, measured, mismatch_sample,
+                             pick_code, typical_header, typical_model, typical_section, typical_sweep)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -233,3 +234,93 @@ def test_the_extreme_mismatch_samples_pass_the_current_window():
     assert len(currents) == 2 and currents[0] < typical.current_ma < currents[1]
     for current_ma in currents:
         assert pick_code(current_ma, typical.gain_test_db, typical) in range(16)
+
+
+# TYPICAL SWEEP
+# The reader takes the lines that the sweep echoes, each name exactly once.
+
+def typical_text(gains=None, test_db=12.5051, current_ma=10.5349, mid_hz=6.5e8, test_hz=9e8):
+    gains = gains or {code: 10.0 + 0.25 * code for code in range(16)}
+    lines = ["Circuit: * typical", "Doing analysis at TEMP = 27.000000"]
+    lines += [f"typical code{code}_db {gain}" for code, gain in gains.items()]
+    lines += [f"typical test_db {test_db}", f"typical current_ma {current_ma}", f"typical mid_hz {mid_hz}",
+              f"typical test_hz {test_hz}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_a_known_table_is_read():
+    gains = {code: 10.0 + 0.25 * code for code in range(16)}
+    model = typical_model(typical_text(gains))
+    assert model.gain_mid_db == gains
+    assert model.gain_test_db == 12.5051 and model.current_ma == 10.5349
+
+
+def test_a_missing_code_fails():
+    text = "\n".join(line for line in typical_text().splitlines() if not line.startswith("typical code9_db "))
+    with pytest.raises(TrimError, match="code9_db"):
+        typical_model(text)
+
+
+@pytest.mark.parametrize("line", [
+    "typical code3_db", "typical code3_db 12.1 dB", "typical code3_db twelve", "typical code3_db nan",
+    "typical code16_db 12.1", "typical code3_db 12.1\ntypical code3_db 12.2",
+])
+def test_a_garbled_or_repeated_line_fails(line):
+    text = typical_text().replace("typical code3_db 10.75\n", line + "\n")
+    assert line in text
+    with pytest.raises(TrimError):
+        typical_model(text)
+
+
+@pytest.mark.parametrize("mid_hz, test_hz", [(9e8, 6.5e8), (4e8, 9e8), (6.5e8, 1.8e9)])
+def test_a_sweep_off_its_frequencies_fails(mid_hz, test_hz):
+    with pytest.raises(TrimError, match="Hz"):
+        typical_model(typical_text(mid_hz=mid_hz, test_hz=test_hz))
+
+
+def test_the_sweep_reads_known_gains_in_ngspice(tmp_path):
+    # c+1 times a pole at mid-band: 3.01 dB down there, and 10 mA from 1.8 V into 180 ohm
+    deck = tmp_path / "typical_pole.cir"
+    deck.write_text((CASES / "typical_pole.cir").read_text().replace("@SWEEP@", typical_sweep()))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    model = typical_model(done.stdout)
+    for code in range(16):
+        assert model.gain_mid_db[code] == pytest.approx(20 * math.log10(code + 1) - 10 * math.log10(2), abs=1e-3)
+    pole = 10 * math.log10(1 + (0.9 / 0.65) ** 2)
+    assert model.gain_test_db == pytest.approx(20 * math.log10(9) - pole, abs=1e-3)
+    assert model.current_ma == pytest.approx(10.0, rel=1e-4)
+
+
+# MISMATCH SAMPLE OR CORNER
+
+def header(title="* tt", switch="0"):
+    return "\n".join([title, f".param MC_MM_SWITCH={switch}", ".param MC_PR_SWITCH=0",
+                      ".include /kit/continuous/models_fet.spice", ".option seed=1", ".temp 27", ".param vdd=1.8", ""])
+
+
+def test_a_corner_and_a_sample_are_told_apart():
+    assert mismatch_sample("", header()) is False
+    assert mismatch_sample("", header("* ss_cold vdd=1.62")) is False
+    assert mismatch_sample("10002", header("* tt sample 10002", "1")) is True
+    assert mismatch_sample("3", header("* tt vdd=1.62 sample 3", "1")) is True
+
+
+@pytest.mark.parametrize("seed, text", [
+    (None, header()),
+    ("abc", header()),
+    ("0", header()),
+    ("-3", header("* tt sample -3", "1")),
+    ("", header("* tt sample 4", "1")),
+    ("4", header()),
+    ("4", header("* tt sample 5", "1")),
+    ("4", header("* tt sample 4", "0")),
+    ("", header(switch="1")),
+    ("", header().replace(".param MC_MM_SWITCH=0\n", "")),
+    ("", header() + ".param MC_MM_SWITCH=0\n"),
+    ("", header().split("\n", 1)[1]),
+    ("", ""),
+])
+def test_a_run_that_cannot_be_told_fails(seed, text):
+    with pytest.raises(TrimError):
+        mismatch_sample(seed, text)
