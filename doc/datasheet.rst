@@ -316,16 +316,20 @@ The die is trimmed once on the tester at 27 C and 1.8 V:
 2. Measure the supply current and the gain at 0.9 GHz.
 3. ``dunwakelna.trim.pick_code`` moves the measured gain to mid-band and to each code by the
    differences of one typical model, and takes the code whose estimate lies nearest 12.45 dB.
-   The typical model is the design simulated at tt, 27 C and 1.8 V with no mismatch, so the
-   routine knows only what a tester knows.
+   The typical model is one sweep of the whole design over the 16 codes at tt, 27 C and 1.8 V
+   with no mismatch (mid-band gain at every code, 0.9 GHz gain and supply current at code 8),
+   so the routine knows only what a tester knows.
 4. A die is rejected, not trimmed, when its supply current lies outside 0.55 to 1.75 times the
    typical model's, or when its best code would leave 11 to 13 dB. The window holds the slow
    and fast corners (0.88 and 1.18 times typical) and four sigmas of the mismatch spread.
 
 The picked code is then verified on transistors at every corner and mismatch sample (trim
-bench). The search over all 16 codes (doc/records/trim_search.txt) sets the routine's code
-beside the code nearest 12 dB at each corner's own supply and temperature, with the error of
-each.
+bench). At each corner the trim bench also reads S11 and K at the picked code, and the supply
+and wake-up benches run the same routine first, so power, power-down current, wake-up time and
+gain after wake-up are judged at the code that the die ships with. A mismatch sample runs only
+the tester, the routine and the gain and NF check. The search over all 16 codes
+(doc/records/trim_search.txt) sets the routine's code beside the code nearest 12 dB at each
+corner's own supply and temperature, with the error of each.
 
 Power-down and wake-up
 ----------------------

@@ -93,6 +93,14 @@ The project needs the `signoff` command, which judges every row of the specifica
 benches here. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While items
 stand in `signoff/pending` the verdict is at best `SIGNOFF OPEN`.
 
+The rows of the gain, NF, match, stability, power, power-down current and wake-up are judged
+at the code that the production trim picks at each corner. The trim, supply and wake-up benches
+each run the routine first, from the tester's two measurements of the die at 27 C and 1.8 V and
+one sweep of the design over the 16 codes at tt with no mismatch, and then simulate at the
+picked code, which they print as `code`. A mismatch sample of the trim bench runs only the
+tester, the routine and the gain and NF check. Row s11_trim_ends holds the match at codes 0 and
+15 at ss_cold, so that a die at either end of the trim keeps it.
+
 ## Use
 
 Two commands do all the set-up and work, `make sim` and `make check`. Each installs the Python
@@ -100,7 +108,7 @@ packages and builds the netlists first.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the whole LNA on transistors at tt, every bench of `signoff/dunwakelna.toml`, printing its figures |
+| `make sim` | the whole LNA on transistors at tt, every bench of `signoff/dunwakelna.toml` to the end, then one summary of the rows as signoff printed them with the view of each bench's cells; it fails after the summary if a bench failed or a row was missed (`SIM_JOBS=2` passes `-j 2` to signoff) |
 | `make check` | the tests of the measurement code (`python3 -m pytest -q tests`) |
 | `make records` | the runs kept outside CI (trim ends, crossings, mismatch at ss_hot, two-tone, search over every code), written to `doc/records/` |
 | `make plots` | the datasheet's plots in `doc/plots/`, from the last `signoff run signoff/dunwakelna.toml` in `build/` |
@@ -129,8 +137,8 @@ Verilator, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A P
 | `rtl/` | lna_ctrl in SystemVerilog |
 | `flow/lna_ctrl/` | the configuration, SDC and timing check of the stock OpenROAD flow for lna_ctrl |
 | `benches/` | ngspice testbenches, and in `environment.spice` the fixture around the macro (source, pad, choke, mixer input, drivers) |
-| `dunwakelna/` | measurement code (NF, S-parameters, wake-up, IIP3), the model and its block runs, the production trim, the noise bench without CX1 and CX2, and the logic bench and flow commands |
-| `scripts/` | synthesis of lna_ctrl and its conversion to SPICE, the records, the layout picture and the datasheet's plots |
+| `dunwakelna/` | measurement code (NF, S-parameters, wake-up, IIP3), the model and its block runs, the production trim and the plain decks run at its code, the noise bench without CX1 and CX2, and the logic bench and flow commands |
+| `scripts/` | synthesis of lna_ctrl and its conversion to SPICE, the runs of `make sim` and their summary, the records, the layout picture and the datasheet's plots |
 | `signoff/` | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | `doc/` | datasheet and its plots, blocks and ports, sizing note, model note, design review table, design failures, records kept outside CI |
 | `tests/` | tests of the measurement code, the model and the trim routine, the logic's self-checking bench and reset test in `tests/ctrl/`, the inputs they use in `tests/cases/`, and the planted faults in `tests/faults/` |
