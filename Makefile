@@ -39,12 +39,14 @@ SIM_CONFIG := signoff/dunwakelna.toml
 SIM_BENCHES := $(shell python3 -c 'import tomllib; print(*(bench["name"] for bench in tomllib.load(open("$(SIM_CONFIG)", "rb"))["bench"]))')
 
 # Every bench runs to the end before the summary, and a missed row then fails the target.
+# The benches run without this make's flags, because the flow of ctrl_flow is a make of its own
+# and would take a variable given here, such as SIGNOFF with spaces, as its targets.
 SIGNOFF ?= signoff
 SIM_JOBS ?=
 
 sim: all deps
 	@test -n "$(SIM_BENCHES)" || { echo "no [[bench]] read from $(SIM_CONFIG)" >&2; exit 1; }
-	python3 scripts/sim_tt.py --signoff "$(SIGNOFF)" $(if $(SIM_JOBS),--jobs $(SIM_JOBS)) $(SIM_CONFIG) $(SIM_BENCHES)
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL python3 scripts/sim_tt.py --signoff "$(SIGNOFF)" $(if $(SIM_JOBS),--jobs $(SIM_JOBS)) $(SIM_CONFIG) $(SIM_BENCHES)
 
 # records too long for CI: the trim ends at the corners, the crossings that no corner holds, the
 # mismatch run at the corner of the highest NF, the two-tone intermodulation at tt, and the
