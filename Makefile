@@ -1,7 +1,7 @@
 XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic deps sim check records plots clean
+.PHONY: all netlists logic deps sim check records plots clean typical
 
 all: netlists logic
 
@@ -64,6 +64,11 @@ records: all deps
 	scripts/record.sh doc/records/two_tone_tt.txt "doc/records/two_tone.toml two_tone --corner tt --samples 0"
 	scripts/record.sh doc/records/trim_search.txt --figures "doc/records/trim_search.toml trim_search --corner $(CORNERS) --samples 0 -j $(CORES)"
 	scripts/record.sh doc/records/gate_resistance.txt "doc/records/gate_resistance.toml gate_resistance --corner tt,ss_hot --samples 0"
+
+# the tester's typical table (dunwakelna/typical.txt), from the trim bench's own sweep at the typical
+# corner, which fails there whenever the committed table no longer matches the design
+typical: all deps
+	python3 scripts/typical_table.py
 
 check: all deps
 	python3 -m pytest -q tests

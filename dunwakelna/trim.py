@@ -36,6 +36,7 @@ GAIN_WINDOW_DB = (11.0, 13.0)
 
 KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"  # under $PDK_ROOT
 TYPICAL_SECTION = "tt"
+TYPICAL_CORNER = "tt"  # the configuration's corner at the tester's conditions
 
 
 class TrimError(MeasurementError):
@@ -266,15 +267,51 @@ def typical_model(text):
                      current_ma=found["current_ma"])
 
 
-def tester_model(folder):
-    """The typical model at the tester: the whole design at every code under the kit's tt section."""
-    return typical_model(simulate(folder, "typical", typical_sweep(), header=typical_header(folder)))
+# The tester holds the typical table as a file, made by `make typical` from the sweep below.
+# Every run at the typical corner sweeps the design again and fails where the file no longer
+# matches it, so the file cannot fall behind the circuit.
+TYPICAL_TABLE = ROOT / "dunwakelna" / "typical.txt"
+TABLE_TOLERANCE_DB = 0.02
+TABLE_TOLERANCE_CURRENT = 0.005  # relative
+
+
+def tester_model(path=TYPICAL_TABLE):
+    """The typical model that the tester holds."""
+    path = Path(path)
+    if not path.is_file():
+        raise TrimError(f"the typical table {path} is missing; make typical writes it")
+    return typical_model(path.read_text())
+
+
+def typical_run(folder):
+    """The sweep of the design under the kit's tt section, as ngspice printed it."""
+    return simulate(folder, "typical", typical_sweep(), header=typical_header(folder))
+
+
+def table_differences(table, fresh):
+    """The figures of the typical table that the fresh sweep moves by more than the tolerance."""
+    moved = [f"code {code}: {table.gain_mid_db[code]:.3f} against {fresh.gain_mid_db[code]:.3f} dB" for code in CODES
+             if abs(table.gain_mid_db[code] - fresh.gain_mid_db[code]) > TABLE_TOLERANCE_DB]
+    if abs(table.gain_test_db - fresh.gain_test_db) > TABLE_TOLERANCE_DB:
+        moved.append(f"test gain: {table.gain_test_db:.3f} against {fresh.gain_test_db:.3f} dB")
+    if abs(table.current_ma / fresh.current_ma - 1) > TABLE_TOLERANCE_CURRENT:
+        moved.append(f"current: {table.current_ma:.3f} against {fresh.current_ma:.3f} mA")
+    return moved
+
+
+def check_typical_table(folder, path=TYPICAL_TABLE):
+    """Fail where the committed typical table is not the design's own sweep."""
+    fresh = typical_model(typical_run(folder))
+    moved = table_differences(tester_model(path), fresh)
+    if moved:
+        raise TrimError(f"the typical table {path} no longer matches the design ({'; '.join(moved[:3])}); "
+                        "run make typical")
 
 
 def production_trim(folder):
-    """The tester's two measurements of the die, the typical model, and the code they pick."""
+    """The tester's two measurements of the die, the typical table, and the code they pick."""
     tester = measured(simulate(folder, "tester", TESTER), "tester", ["current_ma", "gain_db"])
-    trim_model = tester_model(folder)
+    trim_model = tester_model()
     return tester, trim_model, pick_code(tester["current_ma"], tester["gain_db"], trim_model)
 
 
@@ -317,6 +354,8 @@ def mismatch_sample(seed, header_text):
 def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     sample = mismatch_sample(os.environ.get("SIGNOFF_SEED"), Path(os.environ["SIGNOFF_HEADER"]).read_text())
+    if os.environ.get("SIGNOFF_CORNER") == TYPICAL_CORNER and not sample:
+        check_typical_table(folder)
 
     tester, trim_model, code = production_trim(folder)
     wanted = ["gain_min", "gain_mid"] + ["gain_untrimmed"] * (not sample)
