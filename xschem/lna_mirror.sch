@@ -302,7 +302,7 @@ C {devices/lab_pin.sym} 660 2010 0 1 {name=l205 lab=VSS}
 C {devices/lab_pin.sym} 660 1980 0 1 {name=l206 lab=VSS}
 T {source switch of MUPC} 580 2030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 960 1980 0 0 {name=RZ L=3.2 mult=1 model=res_high_po_0p69 spiceprefix=X}
-C {devices/lab_pin.sym} 960 1950 0 0 {name=l207 lab=VO}
-C {devices/lab_pin.sym} 960 2010 0 0 {name=l208 lab=VZ}
-C {devices/lab_pin.sym} 940 1980 0 0 {name=l209 lab=VSS}
+C {devices/lab_pin.sym} 960 1950 0 0 {name=l210 lab=VO}
+C {devices/lab_pin.sym} 960 2010 0 0 {name=l211 lab=VZ}
+C {devices/lab_pin.sym} 940 1980 0 0 {name=l212 lab=VSS}
 T {2 kohm, zero of CCO against the pole of DR2's track} 900 2030 0 0 0.2 0.2 {}
