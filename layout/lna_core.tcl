@@ -63,15 +63,15 @@ sz MU43  16   0.5  8
 # lna_mirror
 sz MN0   16   0.5  2
 sz MN1   16   0.5  2
-sz MN1C  6    0.15 1
-sz MP0   8    1    2
-sz MP1   16.625 1  2
-sz MP2   14   1    2
+sz MN1C  6    0.5  1
+sz MP0   7.4  1    4
+sz MP1   16.625 1  4
+sz MP2   14   1    4
 sz MCR1  5    0.15 1
 sz MR1   1.75 0.15 5
 sz MR2   2    0.15 5
 sz MRD   2    0.15 5
-sz MPB   6.3  1    1
+sz MPB   6.3  1    2
 sz MPC   12.5 0.5  4
 sz MA    2    0.5  4
 sz MB    2    0.5  4
@@ -91,7 +91,7 @@ sz CY    15 15 1
 sz MPUO  1    0.15 1
 sz MIFN  1    0.15 1
 sz MIFP  2    0.15 1
-sz MP2F  14   1    10
+sz MP2F  14   1    20
 sz MSF2  4    0.15 2
 sz MR2F  2    0.15 25
 sz MSR2  4    0.15 2
@@ -102,7 +102,8 @@ sz MSNP  4    0.15 2
 sz MRPF  2.5  0.15 20
 sz MSRP  4    0.15 2
 sz MPUP  1    0.15 1
-sz RCAS  19.5
+sz RCAS  9.16
+sz RCASB 9.2
 sz MNC   6    0.5  1
 sz CCAS  30 30 1
 sz MPDC  1    0.15 1
@@ -364,7 +365,7 @@ ccgroup nfet_01v8 {{MU33 D33 VSS} {MU43 D43 VSS} {MU32 D32 VSS} {MU42 D42 VSS} {
 railtap
 
 # Mirror
-dev MN1C nfet_01v8 VP ICAS DN1
+dev MN1C nfet_01v8 VP VCN DN1
 dev MCR1 nfet_01v8 VBCG ICAS DR1
 dev MRD nfet_01v8 VBCS VBCS VSS
 dev MR2F nfet_01v8 VBCS VBCS NR2
@@ -380,7 +381,8 @@ dev MIFN nfet_01v8 FCB FC VSS
 dev MUPC nfet_01v8 NPC IREF NSPC
 dev MSPC nfet_01v8 NSPC FC VSS
 dev MTPN nfet_01v8 NPC FC VO
-res1 RCAS 0p69 NCAS ICAS
+res1 RCASB 0p69 NCAS VCN
+res1 RCAS 0p69 VCN ICAS
 railtap
 
 # OTA, input pair and loads each mirrored
@@ -422,7 +424,7 @@ foreach r $rails {
 # One metal3 track a net in the device band, bottom to top, then in the MIM band. Quiet nets
 # stand between the RF ones where the order allows.
 set DEVNETS {VSS D3B OUTP D30 OUTN D31 D32 D33 D4B D40 D41 D42 D43 D1 DR1 DN1 DR2 VP SF2 NR2 NFP
-    NRP NA SA SB NT VO NPC NSPC YS NCAS EN TR0 TR1 TR2 TR3 EN_B FC FCB IREF VBCG VBCS VBCP VDD ICAS G1 RFIN
+    NRP NA SA SB NT VO NPC NSPC YS NCAS VCN EN TR0 TR1 TR2 TR3 EN_B FC FCB IREF VBCG VBCS VBCP VDD ICAS G1 RFIN
     G2 G2P X G3 Y G4 S3 T3 S4 T4}
 set MIMNETS {VSS YS VO VDD ICAS G1 RFIN G2 G2P X G3 Y G4 S3 T3 S4 T4}
 proc tw {net} { if {$net in {VSS VDD}} { return 2.0 } else { return 0.6 } }

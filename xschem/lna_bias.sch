@@ -13,18 +13,18 @@ C {devices/ipin.sym} -200 -320 0 0 {name=p5 lab=EN_B}
 C {devices/opin.sym} -200 -300 0 0 {name=p6 lab=FC_DONE}
 T {CORE} -200 -110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 W=20 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VBN}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=N1N}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VBN}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {unit diode, 10 uA at tt, wide enough
 to sit near threshold as the gain devices do} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MN2 W=80 L=2 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 -30 0 1 {name=l5 lab=VBP}
+C {devices/lab_pin.sym} 340 -30 0 1 {name=l5 lab=N2N}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=VBN}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=VS}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l8 lab=VSS}
-T {four units of MN1, K = 4} 280 50 0 0 0.2 0.2 {}
+T {four units of MN1, K = 4, under MN2C} 280 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 640 0 0 0 {name=R1 L=22 mult=1 model=res_high_po_1p41 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -30 0 1 {name=l9 lab=VS}
 C {devices/lab_pin.sym} 640 30 0 1 {name=l10 lab=VSS}
@@ -56,6 +56,20 @@ C {devices/lab_pin.sym} 1900 0 0 0 {name=l25 lab=VBPC}
 C {devices/lab_pin.sym} 1940 30 0 1 {name=l26 lab=VBN}
 C {devices/lab_pin.sym} 1940 0 0 1 {name=l27 lab=VDD}
 T {same as MP1C} 1880 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 0 0 0 {name=MN1C W=20 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2260 -30 0 1 {name=l203 lab=VBN}
+C {devices/lab_pin.sym} 2220 0 0 0 {name=l204 lab=VBNC}
+C {devices/lab_pin.sym} 2260 30 0 1 {name=l205 lab=N1N}
+C {devices/lab_pin.sym} 2260 0 0 1 {name=l206 lab=VSS}
+T {cascode on VBNC, so MN1 sits
+at MN2's VDS} 2200 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 0 0 0 {name=MN2C W=80 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2580 -30 0 1 {name=l207 lab=VBP}
+C {devices/lab_pin.sym} 2540 0 0 0 {name=l208 lab=VBNC}
+C {devices/lab_pin.sym} 2580 30 0 1 {name=l209 lab=N2N}
+C {devices/lab_pin.sym} 2580 0 0 1 {name=l210 lab=VSS}
+T {four of MN1C, MN2's drain no
+longer follows VDD} 2520 50 0 0 0.2 0.2 {}
 T {CASCODE BIAS AND OUTPUT} -200 190 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MN3 W=10 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l28 lab=VBPC}
@@ -97,6 +111,20 @@ C {devices/lab_pin.sym} 1580 300 0 0 {name=l165 lab=VBPC}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=l166 lab=ICAS}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l167 lab=VDD}
 T {as MP4C} 1560 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 300 0 0 {name=MPNC W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 270 0 1 {name=l211 lab=VDD}
+C {devices/lab_pin.sym} 1900 300 0 0 {name=l212 lab=EN_B}
+C {devices/lab_pin.sym} 1940 330 0 1 {name=l213 lab=VBNC}
+C {devices/lab_pin.sym} 1940 300 0 1 {name=l214 lab=VDD}
+T {weak source, as MP7} 1880 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 300 0 0 {name=MNNC W=0.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2260 270 0 1 {name=l215 lab=VBNC}
+C {devices/lab_pin.sym} 2220 300 0 0 {name=l216 lab=VBNC}
+C {devices/lab_pin.sym} 2260 330 0 1 {name=l217 lab=VSS}
+C {devices/lab_pin.sym} 2260 300 0 1 {name=l218 lab=VSS}
+T {long diode: MN1 and MN2 keep
+0.18 V at ss, -40 C, and MN2C
+0.24 V at 1.62 V} 2200 350 0 0 0.2 0.2 {}
 T {POWER DOWN} -200 490 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP5 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l44 lab=VDD}
@@ -116,6 +144,12 @@ C {devices/lab_pin.sym} 620 600 0 0 {name=l53 lab=EN_B}
 C {devices/lab_pin.sym} 660 630 0 1 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 660 600 0 1 {name=l55 lab=VSS}
 T {minimum, VBN to VSS in PD} 600 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 600 0 0 {name=MN4C W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 570 0 1 {name=l219 lab=VBNC}
+C {devices/lab_pin.sym} 940 600 0 0 {name=l220 lab=EN_B}
+C {devices/lab_pin.sym} 980 630 0 1 {name=l221 lab=VSS}
+C {devices/lab_pin.sym} 980 600 0 1 {name=l222 lab=VSS}
+T {minimum, VBNC to VSS in PD} 920 650 0 0 0.2 0.2 {}
 T {SENSE AND START-UP} -200 790 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MN5 W=10 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l56 lab=X}
@@ -293,56 +327,99 @@ C {devices/lab_pin.sym} 2260 1830 0 1 {name=l158 lab=FC_DONE}
 C {devices/lab_pin.sym} 2260 1800 0 1 {name=l159 lab=VDD}
 T {drives 25 fF} 2200 1850 0 0 0.2 0.2 {}
 T {VGS OVER R} -200 1990 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2080 0 0 {name=MFC W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2050 0 1 {name=l168 lab=VDD}
-C {devices/lab_pin.sym} -20 2080 0 0 {name=l169 lab=VBP}
-C {devices/lab_pin.sym} 20 2110 0 1 {name=l170 lab=VC}
-C {devices/lab_pin.sym} 20 2080 0 1 {name=l171 lab=VDD}
-T {a quarter of MP1, 2.5 uA into MC1} -60 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 2080 0 0 {name=MC1 W=40 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 2050 0 1 {name=l172 lab=VC}
-C {devices/lab_pin.sym} 300 2080 0 0 {name=l173 lab=VR}
-C {devices/lab_pin.sym} 340 2110 0 1 {name=l174 lab=VSS}
-C {devices/lab_pin.sym} 340 2080 0 1 {name=l175 lab=VSS}
-T {wide, near threshold: VR = VGS falls 1.5 mV/K} 260 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 640 2080 0 0 {name=RC L=68 mult=1 model=res_high_po_0p35 spiceprefix=X}
-C {devices/lab_pin.sym} 640 2050 0 0 {name=l176 lab=VR}
-C {devices/lab_pin.sym} 640 2110 0 0 {name=l177 lab=VSS}
-C {devices/lab_pin.sym} 620 2080 0 0 {name=l178 lab=VSS}
-T {62 kohm, 8.5 uA of VGS/R at tt} 580 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 2080 0 0 {name=MC2 W=20 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 2050 0 1 {name=l179 lab=VPC}
-C {devices/lab_pin.sym} 940 2080 0 0 {name=l180 lab=VC}
-C {devices/lab_pin.sym} 980 2110 0 1 {name=l181 lab=VR}
-C {devices/lab_pin.sym} 980 2080 0 1 {name=l182 lab=VSS}
-T {follower that holds VR at MC1's VGS} 900 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 2080 0 0 {name=MPC0 W=32 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 2050 0 1 {name=l183 lab=VDD}
-C {devices/lab_pin.sym} 1260 2080 0 0 {name=l184 lab=VPC}
-C {devices/lab_pin.sym} 1300 2110 0 1 {name=l185 lab=VPC}
-C {devices/lab_pin.sym} 1300 2080 0 1 {name=l186 lab=VDD}
-T {diode of the falling current, wide for a low VSG at -40 C} 1220 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2080 0 0 {name=MPCI W=32 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 2050 0 1 {name=l187 lab=VDD}
-C {devices/lab_pin.sym} 1580 2080 0 0 {name=l188 lab=VPC}
-C {devices/lab_pin.sym} 1620 2110 0 1 {name=l189 lab=IREF}
-C {devices/lab_pin.sym} 1620 2080 0 1 {name=l190 lab=VDD}
-T {a fifth of IREF, so IREF rises as T^0.5 and not T^0.8} 1540 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 2080 0 0 {name=MPCC W=32 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1940 2050 0 1 {name=l191 lab=VDD}
-C {devices/lab_pin.sym} 1900 2080 0 0 {name=l192 lab=VPC}
-C {devices/lab_pin.sym} 1940 2110 0 1 {name=l193 lab=ICAS}
-C {devices/lab_pin.sym} 1940 2080 0 1 {name=l194 lab=VDD}
-T {as MPCI} 1860 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2300 0 0 {name=MPUC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2270 0 1 {name=l195 lab=VDD}
-C {devices/lab_pin.sym} -20 2300 0 0 {name=l196 lab=EN}
-C {devices/lab_pin.sym} 20 2330 0 1 {name=l197 lab=VPC}
-C {devices/lab_pin.sym} 20 2300 0 1 {name=l198 lab=VDD}
-T {minimum, VPC to VDD in PD} -60 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 2300 0 0 {name=MPDC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 340 2270 0 1 {name=l199 lab=VC}
-C {devices/lab_pin.sym} 300 2300 0 0 {name=l200 lab=EN_B}
-C {devices/lab_pin.sym} 340 2330 0 1 {name=l201 lab=VSS}
-C {devices/lab_pin.sym} 340 2300 0 1 {name=l202 lab=VSS}
-T {minimum, VC to VSS in PD} 260 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2080 0 0 {name=MFC W=16 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2050 0 1 {name=l223 lab=VDD}
+C {devices/lab_pin.sym} -20 2080 0 0 {name=l224 lab=VBP}
+C {devices/lab_pin.sym} 20 2110 0 1 {name=l225 lab=NFC}
+C {devices/lab_pin.sym} 20 2080 0 1 {name=l226 lab=VDD}
+T {as MP1, 10 uA at tt into VC} -40 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 2080 0 0 {name=MFCC W=16 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 2050 0 1 {name=l227 lab=NFC}
+C {devices/lab_pin.sym} 300 2080 0 0 {name=l228 lab=VBPC}
+C {devices/lab_pin.sym} 340 2110 0 1 {name=l229 lab=VC}
+C {devices/lab_pin.sym} 340 2080 0 1 {name=l230 lab=VDD}
+T {as MP1C} 280 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 2080 0 0 {name=MC1 W=40 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 2050 0 1 {name=l231 lab=VC}
+C {devices/lab_pin.sym} 620 2080 0 0 {name=l232 lab=VR}
+C {devices/lab_pin.sym} 660 2110 0 1 {name=l233 lab=VSS}
+C {devices/lab_pin.sym} 660 2080 0 1 {name=l234 lab=VSS}
+T {wide, near threshold: VR = VGS
+falls 1.5 mV/K} 600 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2080 0 0 {name=MCD W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 2050 0 1 {name=l235 lab=VC}
+C {devices/lab_pin.sym} 940 2080 0 0 {name=l236 lab=VC}
+C {devices/lab_pin.sym} 980 2110 0 1 {name=l237 lab=VSS}
+C {devices/lab_pin.sym} 980 2080 0 1 {name=l238 lab=VSS}
+T {diode, takes what MC1 leaves
+of MFC's current} 920 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 2080 0 0 {name=MC2 W=8 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 2050 0 1 {name=l239 lab=VPC}
+C {devices/lab_pin.sym} 1260 2080 0 0 {name=l240 lab=VC}
+C {devices/lab_pin.sym} 1300 2110 0 1 {name=l241 lab=VSS}
+C {devices/lab_pin.sym} 1300 2080 0 1 {name=l242 lab=VSS}
+T {twice MCD into MPC0, so the
+loop gain is 19 to 26 dB} 1240 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 2080 0 0 {name=RC L=68 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 2050 0 0 {name=l243 lab=VR}
+C {devices/lab_pin.sym} 1600 2110 0 0 {name=l244 lab=VSS}
+C {devices/lab_pin.sym} 1580 2080 0 0 {name=l245 lab=VSS}
+T {62 kohm, 8.5 uA of VGS/R at tt} 1560 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 2080 0 0 {name=CR W=30 L=30 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2050 0 0 {name=l246 lab=VR}
+C {devices/lab_pin.sym} 1920 2110 0 0 {name=l247 lab=VSS}
+T {3.6 pF, the loop's dominant pole,
+70 degrees or more} 1880 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2300 0 0 {name=MPC0 W=32 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2270 0 1 {name=l248 lab=VDD}
+C {devices/lab_pin.sym} -20 2300 0 0 {name=l249 lab=VPC}
+C {devices/lab_pin.sym} 20 2330 0 1 {name=l250 lab=VPC}
+C {devices/lab_pin.sym} 20 2300 0 1 {name=l251 lab=VDD}
+T {diode of the falling current,
+uncascoded so the operating point
+converges} -40 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 2300 0 0 {name=MPCR W=32 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 2270 0 1 {name=l252 lab=VDD}
+C {devices/lab_pin.sym} 300 2300 0 0 {name=l253 lab=VPC}
+C {devices/lab_pin.sym} 340 2330 0 1 {name=l254 lab=NPCR}
+C {devices/lab_pin.sym} 340 2300 0 1 {name=l255 lab=VDD}
+T {feeds RC, so VR settles at
+MC1's VGS} 280 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 2300 0 0 {name=MPCRC W=32 L=0.25 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 2270 0 1 {name=l256 lab=NPCR}
+C {devices/lab_pin.sym} 620 2300 0 0 {name=l257 lab=VBPC}
+C {devices/lab_pin.sym} 660 2330 0 1 {name=l258 lab=VR}
+C {devices/lab_pin.sym} 660 2300 0 1 {name=l259 lab=VDD}
+T {as MP1C} 600 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 2300 0 0 {name=MPCI W=32 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 2270 0 1 {name=l260 lab=VDD}
+C {devices/lab_pin.sym} 940 2300 0 0 {name=l261 lab=VPC}
+C {devices/lab_pin.sym} 980 2330 0 1 {name=l262 lab=NPCI}
+C {devices/lab_pin.sym} 980 2300 0 1 {name=l263 lab=VDD}
+T {a fifth of IREF, so IREF rises
+as T^0.5 and not T^0.8} 920 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 2300 0 0 {name=MPCIC W=32 L=0.25 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 2270 0 1 {name=l264 lab=NPCI}
+C {devices/lab_pin.sym} 1260 2300 0 0 {name=l265 lab=VBPC}
+C {devices/lab_pin.sym} 1300 2330 0 1 {name=l266 lab=IREF}
+C {devices/lab_pin.sym} 1300 2300 0 1 {name=l267 lab=VDD}
+T {as MP1C} 1240 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2300 0 0 {name=MPCC W=32 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2270 0 1 {name=l268 lab=VDD}
+C {devices/lab_pin.sym} 1580 2300 0 0 {name=l269 lab=VPC}
+C {devices/lab_pin.sym} 1620 2330 0 1 {name=l270 lab=ICAS}
+C {devices/lab_pin.sym} 1620 2300 0 1 {name=l271 lab=VDD}
+T {as MPCI, with no cascode,
+because VCAS leaves no room} 1560 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2520 0 0 {name=MPUC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2490 0 1 {name=l272 lab=VDD}
+C {devices/lab_pin.sym} -20 2520 0 0 {name=l273 lab=EN}
+C {devices/lab_pin.sym} 20 2550 0 1 {name=l274 lab=VPC}
+C {devices/lab_pin.sym} 20 2520 0 1 {name=l275 lab=VDD}
+T {minimum, VPC to VDD in PD} -40 2570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 2520 0 0 {name=MPDC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 2490 0 1 {name=l276 lab=VC}
+C {devices/lab_pin.sym} 300 2520 0 0 {name=l277 lab=EN_B}
+C {devices/lab_pin.sym} 340 2550 0 1 {name=l278 lab=VSS}
+C {devices/lab_pin.sym} 340 2520 0 1 {name=l279 lab=VSS}
+T {minimum, VC to VSS in PD} 280 2570 0 0 0.2 0.2 {}

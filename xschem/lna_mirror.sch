@@ -25,25 +25,26 @@ C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=IREF}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l8 lab=VSS}
 T {40 uA into the pfet diode, as MN0} 260 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MN1C W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MN1C W=6 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 -30 0 1 {name=l9 lab=VP}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=ICAS}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=VCN}
 C {devices/lab_pin.sym} 660 30 0 1 {name=l11 lab=DN1}
 C {devices/lab_pin.sym} 660 0 0 1 {name=l12 lab=VSS}
-T {cascode, the pfet diode follows VDD} 580 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MP0 W=16 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {cascode on VCN, L 0.5 as MNC so its VGS tracks NCAS} 580 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MP0 W=29.6 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -30 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l14 lab=VP}
 C {devices/lab_pin.sym} 980 30 0 1 {name=l15 lab=VP}
 C {devices/lab_pin.sym} 980 0 0 1 {name=l16 lab=VDD}
-T {pfet diode} 900 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=MP1 W=33.25 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pfet diode, wide for a low VSG, so VP leaves MN1C and MN1 room at 1.62 V;
+7.4 um fingers, since MN1's low VDS gives it 8% less than MN0} 900 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=MP1 W=66.5 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l18 lab=VP}
 C {devices/lab_pin.sym} 1300 30 0 1 {name=l19 lab=VBCG}
 C {devices/lab_pin.sym} 1300 0 0 1 {name=l20 lab=VDD}
 T {83 uA, M1 current over 16} 1220 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MP2 W=28 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MP2 W=56 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 lab=VP}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l23 lab=DR2}
@@ -73,11 +74,11 @@ C {devices/lab_pin.sym} 1580 220 0 0 {name=l46 lab=VBCS}
 C {devices/lab_pin.sym} 1620 250 0 1 {name=l47 lab=NR2}
 C {devices/lab_pin.sym} 1620 220 0 1 {name=l48 lab=VSS}
 T {five times MRD, so VBCS holds its level} 1540 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 320 440 0 0 {name=RCAS L=19.5 mult=1 model=res_high_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 320 440 0 0 {name=RCAS L=9.16 mult=1 model=res_high_po_0p69 spiceprefix=X}
 C {devices/lab_pin.sym} 320 410 0 0 {name=l53 lab=ICAS}
-C {devices/lab_pin.sym} 320 470 0 0 {name=l54 lab=NCAS}
+C {devices/lab_pin.sym} 320 470 0 0 {name=l54 lab=VCN}
 C {devices/lab_pin.sym} 300 440 0 0 {name=l55 lab=VSS}
-T {9.5 kohm, VCAS near 1.15 V at every corner} 260 490 0 0 0.2 0.2 {}
+T {9.5 kohm with RCASB, VCAS near 1.15 V at every corner} 260 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 440 0 0 {name=MNC W=6 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 410 0 1 {name=l56 lab=NCAS}
 C {devices/lab_pin.sym} 620 440 0 0 {name=l57 lab=NCAS}
@@ -149,7 +150,7 @@ C {devices/lab_pin.sym} -20 1100 0 0 {name=l107 lab=EN}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l108 lab=VBCP}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l109 lab=VDD}
 T {power-down pull-up} -60 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 220 0 0 {name=MP2F W=140 L=1 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 220 0 0 {name=MP2F W=280 L=1 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 190 0 1 {name=l110 lab=SF2}
 C {devices/lab_pin.sym} 940 220 0 0 {name=l111 lab=VP}
 C {devices/lab_pin.sym} 980 250 0 1 {name=l112 lab=VBCS}
@@ -186,7 +187,7 @@ C {devices/lab_pin.sym} -20 1320 0 0 {name=l131 lab=VBCS}
 C {devices/lab_pin.sym} 20 1350 0 1 {name=l132 lab=VSS}
 C {devices/lab_pin.sym} 20 1320 0 1 {name=l133 lab=VSS}
 T {VBCS diode, as MR2} -60 1370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 1320 0 0 {name=MPB W=6.3 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 320 1320 0 0 {name=MPB W=12.6 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 1290 0 1 {name=l134 lab=VDD}
 C {devices/lab_pin.sym} 300 1320 0 0 {name=l135 lab=VP}
 C {devices/lab_pin.sym} 340 1350 0 1 {name=l136 lab=VBCS}
@@ -301,3 +302,8 @@ C {devices/lab_pin.sym} 620 1980 0 0 {name=l204 lab=FC}
 C {devices/lab_pin.sym} 660 2010 0 1 {name=l205 lab=VSS}
 C {devices/lab_pin.sym} 660 1980 0 1 {name=l206 lab=VSS}
 T {source switch of MUPC} 580 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 960 660 0 0 {name=RCASB L=9.2 mult=1 model=res_high_po_0p69 spiceprefix=X}
+C {devices/lab_pin.sym} 960 630 0 0 {name=l207 lab=VCN}
+C {devices/lab_pin.sym} 960 690 0 0 {name=l208 lab=NCAS}
+C {devices/lab_pin.sym} 940 660 0 0 {name=l209 lab=VSS}
+T {4.7 kohm, VCN leaves MN1 0.15 to 0.21 V} 920 710 0 0 0.2 0.2 {}
