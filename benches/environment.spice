@@ -1,11 +1,11 @@
 * PAD AND CHOKE
 * Pad and ESD capacitance at the pin, and the input choke outside the core. The choke has
-* Q 10 at 0.65 GHz from a loss resistor across it, and 1 ohm in series, so that its DC drop
-* under the CG current is that of a real winding.
+* Q 10 at 0.65 GHz from a loss resistor across it (10 times 2 pi 0.65 GHz times L), and 1 ohm
+* in series, so that its DC drop under the CG current is that of a real winding.
 .subckt lna_pad RFIN VSS rwinding=1 lchoke=24n
 cpad RFIN VSS 0.5p
 lchoke RFIN winding {lchoke}
-rloss RFIN winding {10*2*pi*0.65e9*lchoke}
+rloss RFIN winding {4.08407e10*lchoke}
 rwinding winding VSS {rwinding}
 .ends lna_pad
 

@@ -3,7 +3,7 @@ dunwakelna S-parameters at code 8, single-ended input to the differential output
 .include ../spice/dunwakelna.spice
 .include environment.spice
 
-.param code=8
+.param code=8 choke_nh=24
 vdd vdd 0 {vdd}
 vpd pd_src 0 0
 xdrive pd_src pd trim0 trim1 trim2 trim3 lna_drivers
@@ -12,7 +12,7 @@ xdrive pd_src pd trim0 trim1 trim2 trim3 lna_drivers
 * left out, so that K is that of the LNA itself.
 vp1 p1 0 dc 0 portnum 1 z0 50
 cb1 p1 rfin 1u
-xpad rfin 0 lna_pad
+xpad rfin 0 lna_pad lchoke={choke_nh*1e-9}
 xdut vdd 0 rfin outp outn pd trim0 trim1 trim2 trim3 dunwakelna
 cb2 outp p2 1u
 vp2 p2 0 dc 0 portnum 2 z0 50

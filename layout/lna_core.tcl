@@ -8,7 +8,7 @@ sz M1    1.75 0.15 80
 sz MC1   10   0.15 7
 sz MPD1  2    0.15 1
 sz MFC1  4    0.15 1
-sz RL1   10.4
+sz RL1   8.09
 sz RF1   9.73
 sz CG1   30 27.5 6
 # lna_cs
@@ -30,7 +30,7 @@ sz M4    1    0.15 16
 sz RG3   20.6
 sz RG4   20.6
 sz RS3   4.11
-sz RS4   10.4
+sz RS4   14.36
 sz RD3   0.79
 sz RD4   0.79
 sz CC3   30 25 2
@@ -73,7 +73,7 @@ sz MN0   16   0.5  2
 sz MN1   16   0.5  2
 sz MN1C  6    0.5  1
 sz MP0   7.4  1    4
-sz MP1   16.625 1  4
+sz MP1   16.625 1  5
 sz MP2   14   1    4
 sz MCR1  5    0.15 1
 sz MR1   1.75 0.15 5

@@ -24,11 +24,11 @@ C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=VCAS}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=D1}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l8 lab=VSS}
 T {cascode, holds the M1 drain off the supply} 260 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 640 0 0 0 {name=RL1 L=10.4 mult=1 model=res_high_po_5p73 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 640 0 0 0 {name=RL1 L=8.09 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -30 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 640 30 0 0 {name=l10 lab=X}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l11 lab=VSS}
-T {650 ohm, 0.86 V drop, GX for cancellation} 580 50 0 0 0.2 0.2 {}
+T {520 ohm, the same drop at M1's higher current, GX for cancellation with RS4} 580 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 960 0 0 0 {name=RF1 L=9.73 mult=1 model=res_high_po_0p69 spiceprefix=X}
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l12 lab=VBCG}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l13 lab=G1}

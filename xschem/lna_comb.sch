@@ -51,11 +51,11 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 320 220 0 0 {name=RS3B L=4.11 mult=1 model
 C {devices/lab_pin.sym} 320 190 0 0 {name=l22 lab=S3}
 C {devices/lab_pin.sym} 320 250 0 0 {name=l23 lab=T3}
 C {devices/lab_pin.sym} 300 220 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 640 220 0 0 {name=RS4 L=10.4 mult=1 model=res_high_po_5p73 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 640 220 0 0 {name=RS4 L=14.36 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 640 190 0 0 {name=l25 lab=S4}
 C {devices/lab_pin.sym} 640 250 0 0 {name=l26 lab=T4}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l27 lab=VSS}
-T {RS4 650 ohm, GY' near 5.7 GX' with the output conductance at Y} 580 270 0 0 0.2 0.2 {}
+T {RS4 870 ohm, with RL1 520 ohm GX' as before, GY' near 5.7 GX' with the output conductance at Y} 580 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 220 0 0 {name=CX2 W=30 L=30 MF=22 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 190 0 0 {name=l28 lab=S3}
 C {devices/lab_pin.sym} 960 250 0 0 {name=l29 lab=Y}

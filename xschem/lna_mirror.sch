@@ -38,12 +38,12 @@ C {devices/lab_pin.sym} 980 30 0 1 {name=l15 lab=VP}
 C {devices/lab_pin.sym} 980 0 0 1 {name=l16 lab=VDD}
 T {pfet diode, wide for a low VSG, so VP leaves MN1C and MN1 room at 1.62 V;
 7.4 um fingers, since MN1's low VDS gives it 8% less than MN0} 900 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=MP1 W=66.5 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=MP1 W=83.125 L=1 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l18 lab=VP}
 C {devices/lab_pin.sym} 1300 30 0 1 {name=l19 lab=VBCG}
 C {devices/lab_pin.sym} 1300 0 0 1 {name=l20 lab=VDD}
-T {83 uA, M1 current over 16} 1220 50 0 0 0.2 0.2 {}
+T {104 uA, M1 current over 16, for an input conductance near 22 mS} 1220 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MP2 W=56 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 lab=VP}
