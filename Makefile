@@ -49,21 +49,27 @@ sim: all deps
 	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL python3 scripts/sim_tt.py --signoff "$(SIGNOFF)" $(if $(SIM_JOBS),--jobs $(SIM_JOBS)) $(SIM_CONFIG) $(SIM_BENCHES)
 
 # records too long for CI: the trim ends at the corners, the crossings that no corner holds, the
-# mismatch run at the corner of the highest NF, the two-tone intermodulation at tt, and the
-# search over every code that the production trim is checked against
+# mismatch run at the corner of the highest NF, the two-tone intermodulation at tt, the search
+# over every code that the production trim is checked against, and S11 at the picked code with
+# the external choke 5% off its value, read from the sp bench
 CROSSINGS := $(shell python3 -c 'import tomllib; print(",".join(corner["name"] for corner in tomllib.load(open("doc/records/crossings.toml", "rb"))["corner"]))')
 CORNERS := $(shell python3 -c 'import tomllib; print(",".join(corner["name"] for corner in tomllib.load(open("signoff/dunwakelna.limits.toml", "rb"))["corner"]))')
 CORES := $(shell nproc)
+CHOKE_NH := $(shell sed -n 's/^\.param .*choke_nh=\([0-9.]*\).*/\1/p' benches/sp.sp)
+CHOKE_LOW := $(shell python3 -c 'print(round(0.95 * $(CHOKE_NH), 3))')
+CHOKE_HIGH := $(shell python3 -c 'print(round(1.05 * $(CHOKE_NH), 3))')
 
 records: all deps
 	@test -n "$(CROSSINGS)" || { echo "no [[corner]] read from doc/records/crossings.toml" >&2; exit 1; }
 	@test -n "$(CORNERS)" || { echo "no [[corner]] read from signoff/dunwakelna.limits.toml" >&2; exit 1; }
+	@test -n "$(CHOKE_NH)" || { echo "no choke_nh read from benches/sp.sp" >&2; exit 1; }
 	scripts/record.sh doc/records/trim_ends.txt "$(SIM_CONFIG) sp noise --corner ss_cold,ff_hot,ss_hot,ff_cold --at code=0,15 --samples 0 -j $(CORES)"
 	scripts/record.sh doc/records/crossings.txt "doc/records/crossings.toml $(SIM_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CORES)"
 	scripts/record.sh doc/records/mismatch_ss_hot.txt "$(SIM_CONFIG) trim --corner ss_hot --samples 30 -j $(CORES)"
 	scripts/record.sh doc/records/two_tone_tt.txt "doc/records/two_tone.toml two_tone --corner tt --samples 0"
 	scripts/record.sh doc/records/trim_search.txt --figures "doc/records/trim_search.toml trim_search --corner $(CORNERS) --samples 0 -j $(CORES)"
 	scripts/record.sh doc/records/gate_resistance.txt "doc/records/gate_resistance.toml gate_resistance --corner tt,ss_hot --samples 0"
+	scripts/record.sh doc/records/choke_tolerance.txt "$(SIM_CONFIG) trim --corner ss_cold,ss_hot --at choke_nh=$(CHOKE_LOW),$(CHOKE_HIGH) --samples 0 -j $(CORES)"
 
 # the tester's typical table (dunwakelna/typical.txt), from the trim bench's own sweep at the typical
 # corner, which fails there whenever the committed table no longer matches the design

@@ -163,9 +163,23 @@ def check_deck(code, untrimmed=True):
     return CHECK.format(code=code, mid_band=MID_BAND, untrimmed=UNTRIMMED.format(mid_band=MID_BAND) if untrimmed else "")
 
 
-def s_parameters(folder, code):
-    """S11 and K of the sp bench's circuit at code: DC-blocked ports, pad and choke, no mixer model."""
-    simulate_alone(folder, "sp", deck_at_code(SP_DECK, code))
+def with_choke(deck, choke_nh):
+    """The deck with its one setting of choke_nh, in nH, replaced."""
+    deck, count = re.subn(r"(?im)^(\.param\b.*?\bchoke_nh\s*=\s*)[^\s{}']+", rf"\g<1>{float(choke_nh):g}", deck)
+    if count != 1:
+        raise TrimError(f"the deck sets choke_nh {count} times, not once")
+    return deck
+
+
+def s_parameters(folder, code, choke_nh=None):
+    """S11 and K of the sp bench's circuit at code: DC-blocked ports, pad and choke, no mixer model.
+
+    choke_nh replaces the deck's own choke, so that a record can move the external part.
+    """
+    deck = deck_at_code(SP_DECK, code)
+    if choke_nh is not None:
+        deck = with_choke(deck, choke_nh)
+    simulate_alone(folder, "sp", deck)
     return sparams.figures(Path(folder) / "sp.dat", S11_BAND, K_BAND)
 
 
@@ -373,7 +387,7 @@ def main(argv=None):
     }
     if not sample:
         reach = code_sweep(folder, "reach", (0, 15))
-        matching = s_parameters(folder, code)
+        matching = s_parameters(folder, code, os.environ.get("SIGNOFF_CHOKE_NH"))
         figures |= {"gain_untrimmed_db": check["gain_untrimmed"], "code0_db": reach[0], "code15_db": reach[15],
                     "s11_max_db": matching["s11_max_db"], "k_min": matching["k_min"]}
 

@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -10,7 +11,7 @@ from dunwakelna.deck import values
 from dunwakelna.trim import tester_model as read_table
 from dunwakelna.trim import (CURRENT_WINDOW, GAIN_WINDOW_DB, TrimError, TrimModel, measured, mismatch_sample,
                              pick_code, table_differences, typical_header, typical_model,
-                             typical_section, typical_sweep)
+                             typical_section, typical_sweep, with_choke)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -340,6 +341,25 @@ def test_a_moved_test_gain_is_named():
     assert names == ["test gain: 12.505 against 12.600 dB"]
 
 
+# CHOKE OF A RECORD
+
+def test_the_choke_is_replaced_once():
+    deck = "* sp\n.param code=3 choke_nh=24\nxpad rfin 0 lna_pad lchoke={choke_nh*1e-9}\n"
+    assert with_choke(deck, "22.8").splitlines()[1] == ".param code=3 choke_nh=22.8"
+    assert "{choke_nh*1e-9}" in with_choke(deck, 25.2)
+
+
+@pytest.mark.parametrize("deck", ["* sp\n.param code=3\n", "* sp\n.param choke_nh=24\n.param choke_nh=24\n"])
+def test_a_deck_without_one_choke_setting_fails(deck):
+    with pytest.raises(TrimError, match="choke_nh"):
+        with_choke(deck, 22.8)
+
+
+def test_a_garbled_choke_fails():
+    with pytest.raises(ValueError):
+        with_choke("* sp\n.param choke_nh=24\n", "twenty")
+
+
 # MISMATCH SAMPLE OR CORNER
 
 def header(title="* tt", switch="0"):
@@ -372,3 +392,12 @@ def test_a_corner_and_a_sample_are_told_apart():
 def test_a_run_that_cannot_be_told_fails(seed, text):
     with pytest.raises(TrimError):
         mismatch_sample(seed, text)
+
+
+def test_the_sp_bench_holds_the_fixture_choke():
+    # the sp bench names the choke so that a record can move it, and must start from the same part
+    root = Path(__file__).resolve().parent.parent
+    fixture = (root / "benches" / "environment.spice").read_text()
+    default = re.search(r"(?m)^\.subckt lna_pad .*\blchoke=([0-9.]+)n\b", fixture)
+    bench = re.search(r"(?m)^\.param .*\bchoke_nh=([0-9.]+)\b", (root / "benches" / "sp.sp").read_text())
+    assert default and bench and float(default[1]) == float(bench[1])
