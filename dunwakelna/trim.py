@@ -25,13 +25,16 @@ SP_DECK = ROOT / "benches" / "sp.sp"
 # A die whose supply current lies outside this window, as a ratio to the typical model's, or
 # whose best code would leave the trimmed-gain window of the specification, is rejected rather
 # than trimmed.
-# The window came from signoff sim signoff/dunwakelna.toml trim (lna_core extracted, circuit of
-# commit 99e227b). Against the typical 9.881 mA the tester reads 8.159 mA on slow devices with
-# high resistors (ss_hot, ratio 0.826) and 12.834 mA on fast ones with low resistors (ff_cold,
-# 1.299). Thirty mismatch samples at tt read 8.231 to 11.583 mA, a sigma of 7.8% of typical.
-# Each end is its corner's ratio moved out by four sigmas (0.570 and 1.702), rounded out to 0.05.
-# Four rather than three sigmas because 30 samples leave sigma uncertain by about a third.
-CURRENT_WINDOW = (0.55, 1.75)
+# The window came from signoff sim signoff/dunwakelna.toml trim at the five corners and with 30
+# mismatch samples at tt (lna_core extracted, commit b1bae17). Against the typical 10.609 mA the
+# tester reads 9.362 mA on slow devices with high resistors (ss_cold and ss_hot, ratio 0.883)
+# and 12.473 mA on fast ones with low resistors (ff_hot and ff_cold, 1.176). The samples read
+# 8.924 to 12.537 mA, a sigma of 8.4% of typical. Each end is its corner's ratio moved out by
+# four sigmas (0.547 and 1.511), rounded out to 0.01. Four rather than three sigmas because 30
+# samples leave sigma uncertain by about a third.
+CURRENT_WINDOW = (0.54, 1.52)
+WINDOW_TYPICAL_MA = 10.609  # the typical current that the window was sized from
+WINDOW_TYPICAL_TOLERANCE = 0.02  # relative
 GAIN_WINDOW_DB = (11.0, 13.0)
 
 KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"  # under $PDK_ROOT

@@ -9,7 +9,7 @@ import pytest
 from dunwakelna.data import MeasurementError
 from dunwakelna.deck import values
 from dunwakelna.trim import tester_model as read_table
-from dunwakelna.trim import (CURRENT_WINDOW, GAIN_WINDOW_DB, TrimError, TrimModel, measured, mismatch_sample,
+from dunwakelna.trim import (CURRENT_WINDOW, GAIN_WINDOW_DB, WINDOW_TYPICAL_MA, WINDOW_TYPICAL_TOLERANCE, TrimError, TrimModel, measured, mismatch_sample,
                              pick_code, table_differences, typical_header, typical_model,
                              typical_section, typical_sweep, with_choke)
 
@@ -76,9 +76,17 @@ def test_the_window_is_a_ratio_to_the_typical_current():
 
 
 def test_the_window_holds_slow_and_fast_dies_and_no_gross_fault():
-    # against one typical model a slow die reads about 18% low and a fast one about 30% high
-    assert CURRENT_WINDOW[0] < 0.82 and CURRENT_WINDOW[1] > 1.30
+    # against one typical model a slow die reads about 12% low and a fast one about 18% high
+    typical, dies = corner_figures()
+    ratios = [die["current_ma"] / typical.current_ma for die in dies.values()]
+    assert min(ratios) < 0.9 and max(ratios) > 1.15
+    assert CURRENT_WINDOW[0] < min(ratios) and CURRENT_WINDOW[1] > max(ratios)
     assert CURRENT_WINDOW[0] > 0.5 and CURRENT_WINDOW[1] < 2.0
+
+
+def test_the_window_was_sized_from_the_typical_current_of_the_committed_table():
+    # a design whose typical current moves needs its window sized again
+    assert abs(read_table().current_ma / WINDOW_TYPICAL_MA - 1) <= WINDOW_TYPICAL_TOLERANCE
 
 
 def test_a_model_without_current_fails():
