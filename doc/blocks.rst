@@ -28,14 +28,16 @@ the cascode line VCAS comes from a second bias output ICAS.
        bypasses CT3 and CT4, RD3, RD4
      - VDD VSS X Y OUTP OUTN T3 T4
    * - lna_trim
-     - per tail, a base switched by EN and binary units switched by TR0 to TR3, all in 16/0.5
-       fingers as the IREF diode (T3: base 36, bits 9 to 72; T4: base 5, bits 1 to 8)
-     - VSS T3 T4 VNT EN TR0 TR1 TR2 TR3
+     - per tail, a base switched by EN and binary units, T3's on TR0 to TR3 in 16/0.5 fingers
+       as the IREF diode (base 54, bits 6 to 48), T4's on the complements of TR0 to TR3 in
+       8/0.5 half units (base 1, bits 1 to 8), and the four inverters that make the complements
+     - VDD VSS T3 T4 VNT EN TR0 TR1 TR2 TR3
    * - lna_mirror
      - IREF diode (tail gate line), pfet mirror with its cascode MN1C on a tap of the VCAS
        resistor, replica of M1, the replica loop of M2 (sense
        replica MR2 at V(Y), OTA, control pfet MPC with its baseline MPB, diode MRD that makes
-       VBCS, preset of VO during fast charge), the pfet replica of M2P on VBCP with its sink,
+       VBCS, compensation CCO with its zero RZ, preset of VO during fast charge), the pfet
+       replica of M2P on VBCP with its sink,
        VCAS from ICAS, source-switched fast-charge boosts of VBCS and VBCP, the FC inverter,
        power-down pulls
      - VDD VSS IREF ICAS VBCG VBCS EN EN_B FC VBCP Y FCB
@@ -60,3 +62,17 @@ gate lines of M1, M2, the replicas, the tails, VCAS, VBNC and the VGS-over-R nod
 to VSS, MPNC is off, the gate line of M2P and its replica, the OTA output VO and the
 VGS-over-R mirror are pulled to VDD, and the M3 and M4 gates sit at VDD with their tails off.
 The supply current with PD high is given in the README with the run that made it.
+
+With PD high the T4 bits of lna_trim are switched on, because TR0 to TR3 are low and their
+complements high, but the IREF line is pulled to VSS, so no sink conducts.
+
+Input
+-----
+
+The core's input at RFIN is the source of M1 and, through CIN2 and CIN2P, the gates of M2 and
+M2P with their Miller capacitance. Read from the sp bench's S11 on the extracted core at ss_cold
+(commit b1bae17), the input admittance of the core with the 0.5 pF pad is a conductance of 20 to
+23 mS and a capacitance of 3.0 to 3.9 pF from 0.3 to 1.0 GHz, the capacitance lower at high
+codes, where M3 loads Y more and the Miller part falls. The 24 nH choke tunes it out near
+0.55 GHz. The match holds -8 dB at both band edges only while the conductance stays near or
+above that of the source, which is why M1 runs at 1.6 mA.

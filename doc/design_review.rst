@@ -315,3 +315,121 @@ ngspice runs of single devices on the kit's models.
      - low
      - The reference's temperature term narrowed the drift to 0.90 dB on the schematic.
      - rows gain_trimmed and gain_trimmed_high_supply_hot, doc/records/crossings.txt
+
+Review of the gain's revision
+-----------------------------
+
+A later review read the gain's revision (the replica loop, the VGS-over-R branch, the narrow RF
+fingers, the typical trim model and the 24 nH choke) and ran a copy of its extracted core. Its
+rows are answered here, except the Kelvin connections of the replicas, which come with the
+redraw of the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 40
+     - S11 was judged at code 8, but the trim shipped code 3 at ss_cold and ss_hot, where S11 read
+       -7.83 and -7.88 dB on the extracted core, and -7.67 dB at code 0.
+     - high
+     - S11 and K are read by the trim bench at the code that it picks. M1 runs 25% more current
+       for an input conductance near 22 mS, with RL1 and RS4 set so that X and GX' stay.
+     - rows s11_max and stability_k (trim bench), s11_trim_ends (sp bench at codes 0 and 15,
+       ss_cold), doc/records/choke_tolerance.txt
+   * - 41
+     - The trim was off-centre: a typical die shipped code 4, codes 9 to 15 were never used, the
+       used steps ran 0.42 to 0.76 dB, and the slow die's low code cost NF at ss_hot.
+     - high
+     - T3 base 54 with bits of 6 to 48 units, T4 in half units on the code's complements, RD
+       39 ohm. The typical die ships code 9, and NF at ss_hot is 4.25 dB at the slow die's code.
+     - rows nf_max, gain_trimmed, trim_reach_high and trim_reach_low, doc/records/trim_search.txt
+   * - 42
+     - CI took 2380 s on 8 cores, most of it building the typical model in each trim run.
+     - medium
+     - The typical model is a committed table, made by ``make typical`` from the trim bench's
+       own sweep, and swept again only at the typical corner, which fails when it no longer
+       matches. A mismatch sample runs only the tester, the pick and the gain and NF check.
+     - the CI wall time that ``.ci/run`` prints, trim tests
+   * - 43
+     - The bias left regulation at 1.62 V at ss_cold (MFC and MC2 out of saturation, MN1C in
+       triode, MN2 without a cascode), so IREF rose 8.9% and the gain 0.75 dB over the supply.
+     - high
+     - The VGS-over-R branch restacked as a two-stage loop, the beta multiplier cascoded on its
+       own VBNC, MN1C on a tap of the VCAS resistor and the VP line twice as wide.
+     - rows bias_iref_supply, bias_m2_supply and gain_supply (regulation bench),
+       bias_loop_phase_margin and startup
+   * - 44
+     - The replica loop's phase margin was 31.6 to 40.4 degrees on the extracted core, because
+       DR2's track put a pole inside the loop's unity gain, and a larger CCO slowed the wake-up.
+     - high
+     - RZ, 2 kohm in series with CCO, a zero near 22 MHz.
+     - rows loop_phase_margin and wakeup
+   * - 45
+     - The replica loop holds MR2 exactly, so a drop in M2's source wiring is left uncorrected.
+     - high
+     - Not fixed in this revision. Kelvin straps from each replica to its device's finger sources
+       come with the redraw of the core.
+     - pending list (layout_resistance)
+   * - 46
+     - The match was kept by retuning the choke while RFIN's capacitance grew, leaving under
+       0.1 dB for the choke's tolerance.
+     - medium
+     - The input conductance rose with M1's current, and RFIN's admittance is written in the
+       blocks note. The choke stays at 24 nH.
+     - doc/records/choke_tolerance.txt (S11 with the choke at 22.8 and 25.2 nH)
+
+Review of the complementary trim DAC
+------------------------------------
+
+The change of rows 41 (T4 on the complements of the code, four inverters in lna_trim, RD 39
+ohm) was reviewed before it was built by one reviewer who had only the specification, the plan
+and the change, and who worked with a hand model of the combiner fitted to the plan's figures
+and five small ngspice runs of single devices on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 47
+     - The reviewed DAC (T3 = 50 + 5c, T4 = 1 + 0.25 (15 - c)) left 1.05 dB above typical, so a
+       fast die with a low mismatch sample pegs at code 15 about 0.5 dB under the target.
+     - medium
+     - T3 = 54 + 6c and T4 = 0.5 + 0.5 (15 - c), with 1.30 dB above code 8 and 2.21 dB below it
+       in the typical table. A fast die ships code 12, so a fast die with a mismatch sample more
+       than about 0.55 dB low still pegs at 15, inside the gain window. No run holds that case,
+       since the mismatch rows run at tt and the mismatch record at ss_hot.
+     - rows trim_reach_high and gain_trimmed, nf_mismatch and gain_mismatch at tt
+   * - 48
+     - A 4/0.5 finger carries 0.80 to 0.96 of a quarter unit against a 16/0.5 diode, so T4's
+       small units are not what their count says.
+     - low
+     - T4's units are 8/0.5 half units, nearer the diode's width. Their ratio was not run alone.
+       Its effect is in every figure on transistors, and the trim's steps come from the typical
+       table of the design itself.
+     - trim bench, typical table
+   * - 49
+     - With M4 at one unit or less the output is nearly single-ended (OUTP about -30 dB against
+       OUTN at code 8 by hand).
+     - low
+     - None required by the specification, whose rows read the differential voltage. The
+       output balance and common mode go into the datasheet for the mixer's designer.
+     - pending list (datasheet_next_stage)
+   * - 50
+     - The plan stated three trim targets, and its headroom table took code 15 only, while T4
+       now carries its most at code 0.
+     - low
+     - The trim's target is 12.45 dB, stated once in the trim routine and in the blocks and
+       sizing notes. T4 carries at most 8 units at code 0, against 20 at code 15 before, so its
+       drop in RS4 is smaller than the one the headroom row held. The headroom bench was not run
+       at code 0.
+     - row headroom_vds_margin at code 15

@@ -350,3 +350,50 @@ Gain over the supply range above 0.3 dB (row gain_supply)
 
    The row stands in the pending list. A drain level for the tail units that does not follow
    VDD is the next lever, and it belongs to lna_trim and lna_comb rather than to the bias.
+
+The entries below came with the trim that ships near code 8. Unless an entry names another run,
+its figures are from scratch .ac, .noise and .sp runs of the whole LNA with the kit's corner
+files, on the blocks' netlists or on the extracted core as the entry says.
+
+Replica loop's margin missed on the extracted core
+   DR2's track across the device row put a pole near 14 MHz inside the loop's unity gain (31.6
+   to 40.4 degrees, CI run of fcc3cbd), and a larger CCO slowed the wake-up (entry on the first
+   clean-clone run of the revision). Fix: RZ, 2 kohm of res_high_po in series with CCO, a zero
+   near 22 MHz. The loop bench on the extracted core then read 69.3 to 79.9 degrees at the five
+   corners, and the wake-up bench 621 ns at ss_cold and 418 ns at ss_hot against 614 ns and
+   418 ns before (runs of commit f65fa13, before the regulating bias). RZ of 4 kohm gave 58
+   degrees at tt and 6 kohm 45 degrees at ss_cold, in scratch copies of the extracted netlist
+   with an ideal resistor.
+
+Trim off-centre, with steps from 0.76 to 0.06 dB
+   The typical die shipped code 4, slow dies code 3 (NF 4.61 dB at ss_hot, extracted) and fast
+   dies code 8, and codes 9 to 15 were never used. Two causes showed in runs with the tail
+   sinks as parametrised fingers (blocks' netlists):
+
+   - T4's current lowers the gain and raises NF. At T3 = 100 units and ss_hot, T4 from 8 to 0.5
+     units raised the gain from 14.66 to 15.80 dB and lowered NF from 3.85 to 3.47 dB, because
+     gm4 loads X more than it adds output current. Trimming T4 with T3 therefore cut the trim's
+     slope.
+   - With T4 fixed, the gain against T3 compresses as gm3 grows past GY', so the steps of a
+     linear DAC ran about 3 to 1 over any range of 3 dB.
+
+   Attempts: T4 fixed at 2 units with T3 = 55 + 5c and RD shortened: steps 0.28 to 0.08 dB;
+   the same with T4 = 4.25 - 0.25c on the code's complements: 0.32 to 0.15 dB, but only 3.0 dB
+   of range, which the design review showed too narrow above typical for the mismatch spread
+   (design review, row 47). Kept: T3 = 54 + 6c and T4 = 0.5 + 0.5 (15 - c) in half units on the
+   complements, RD 39 ohm. On the extracted core the typical table then steps 0.38 dB at the
+   bottom and 0.18 to 0.23 dB from code 5 up, and the trim bench ships code 9 at tt, 6 on slow
+   and 12 on fast silicon, with NF 4.25 dB at ss_hot (trim bench at the five corners, commit
+   b1bae17).
+
+S11 missed at the code that ships
+   With the row read at the picked code, S11 at ss_cold was -7.83 dB at code 3 (trim bench,
+   extracted, commit b397e62), and after the new DAC and the regulating bias -7.88 to -7.96 dB at
+   codes 0, 5 and 15 (sp bench, extracted). The input conductance was 17 to 19 mS against the
+   20 mS of the source, with 3.6 to 3.9 pF on RFIN and the pad. With that capacitance the best
+   choke leaves, by hand, -7.97 dB at both band edges with 18.5 mS, -8.3 dB with 20 mS and
+   -8.8 dB with 24 mS, and nothing for the choke's tolerance. Fix: M1 at
+   25% more current (MP1 of five fingers), with RL1 520 ohm and RS4 870 ohm, so that X's DC
+   level and GX' stay where they were. S11 at ss_cold then reads -8.25, -8.45 and -8.51 dB at
+   codes 0, 5 and 15, and -8.12 dB at worst with the choke at 25.2 nH (sp bench, extracted,
+   commit b1bae17).

@@ -40,28 +40,29 @@ swing at the high-impedance node X. M4 carries a small share of the X current.
 Chosen values
 -------------
 
-Currents and transconductances are from the operating point at tt, 1.8 V, 27 C, code 8, read in a
-scratch run on the blocks' netlists that `make all` builds. Rg is the poly gate resistance of the
+Currents and transconductances are from the operating point at tt, 1.8 V, 27 C, code 8, as the
+model bench read it on the extracted core (``signoff sim signoff/dunwakelna.toml model --corner
+tt``, commit b1bae17). Rg is the poly gate resistance of the
 fingers contacted at one end, 48 ohm/sq W/(3 L nf), which no simulation holds.
 
 =================  ================  ================================================
 Element            Value             Reason
 =================  ================  ================================================
-M1                 80 x 1.75/0.15    1.3 mA, gm1 + gmb1 near 20 mS for the match, Rg 2.3 ohm
+M1                 80 x 1.75/0.15    1.6 mA, gm1 21 mS, input conductance near 22 mS, Rg 2.3 ohm
 MC1                70/0.15           cascode on VCAS, so that M1 does not follow VDD
-M2                 450 x 2/0.15      6.3 mA, gm 95 mS, Rg 0.47 ohm
-M2P                280 x 2.5/0.15    4.8 mA of M2's current reused, gm 42 mS, Rg 0.95 ohm
+M2                 450 x 2/0.15      6.2 mA, gm 95 mS, Rg 0.47 ohm
+M2P                280 x 2.5/0.15    4.9 mA of M2's current reused, gm 42 mS, Rg 0.95 ohm
 CIN2, CIN2P        16, 10 pF         G2 and G2P see about 0.9 of RFIN
-RL1                650 ohm           0.8 V drop at tt
-RS4                650 ohm           GX' = 3.1 mS
+RL1                520 ohm           0.8 V drop at tt
+RS4                870 ohm           GX' = 3.1 mS with RL1
 RL2                520 ohm           Y near 1.15 V
 RS3                150 ohm           GY' = 17.7 mS with the output conductance of M2 and M2P
-M3                 200 x 1.5/0.15    2.3 mA at code 8, gm3 34 mS, Rg 0.8 ohm
-M4                 16 x 1/0.15       0.26 mA at code 8, Rg 6.7 ohm
+M3                 200 x 1.5/0.15    2.2 mA at code 8, gm3 33 mS, Rg 0.8 ohm
+M4                 16 x 1/0.15       0.09 mA at code 8, Rg 6.7 ohm
 CX2                40 pF             13 ohm at 0.3 GHz, well under 1/gm3 and RS3/5
 CX1                6 pF              88 ohm at 0.3 GHz, under RS4/5 = 130 ohm
 CT3, CT4           14.5, 4 pF        tail bypass
-RD3, RD4           46 ohm            three 5.73/1.2 um strips, heads 43% of it
+RD3, RD4           39 ohm            three 5.73/0.79 um strips, heads half of it
 =================  ================  ================================================
 
 The RF fingers are 1.5 to 2.5 um so that gm Rg stays at or below about 0.05 (0.056 on M2 at
@@ -99,13 +100,24 @@ window, and their noise is shunted by the coupling capacitors.
 Trim
 ----
 
-Every tail sink and the IREF diode are made of 16/0.5 fingers, so each ratio is a finger count
-and the layout draws identical fingers. The IREF diode has two fingers. T3 has a base of 36
-fingers and binary bits of 9, 18, 36 and 72, and T4 a base of 5 and bits of 1, 2, 4 and 8. The
-gain rises steeply at low codes and flattens at high codes, where gm3 is large against GY'. The
-fingers are 16 um wide, and code 15 carries 6% less than with a base of 40 and bits of 10, so
-that the tail units keep VDS - VDSAT of at least 50 mV at code 15 with fast devices at 85 C and
-1.62 V. RD was lengthened with it so that fast silicon still reaches 12.5 dB at code 15.
+The T3 sinks and the IREF diode are made of 16/0.5 fingers, so each ratio is a finger count and
+the layout draws identical fingers. The IREF diode has two fingers. T3 has a base of 54 fingers
+and binary bits of 6, 12, 24 and 48, so it carries 54 to 144 units.
+
+T4 runs the other way. Its bits are half units (8/0.5 fingers), switched by the complements of
+TR0 to TR3 from four inverters in lna_trim, so T4 carries 8 units at code 0 and half a unit, its
+base, at code 15. gm4 loads X more than it adds to the output (it enters D as GY' gm4, and GY'
+is about six times GX'), so a larger T4 lowers the gain and raises the noise. At T3 = 100 units
+and ss_hot, T4 from 8 to 0.5 units raised the gain from 14.66 to 15.80 dB and lowered NF from
+3.85 to 3.47 dB (scratch runs on the blocks' netlists). With T4 falling as T3 rises, the top of
+the range keeps steps near 0.2 dB where gm3 grows past GY' and T3 alone would give 0.08 dB.
+
+The typical table (``dunwakelna/typical.txt``, extracted core) steps 0.38 dB from code 0 to 1,
+0.25 dB from 4 to 5 and 0.18 to 0.23 dB from code 5 up. The production trim ships code 9 at tt,
+6 on slow and 12 on fast silicon, and codes 5 to 13 over 30 mismatch samples at tt (trim bench,
+commit b1bae17). RD is 39 ohm so that the typical die ships near code 8 at the target of
+12.45 dB. T3 at code 15 carries 144 units against 171 before, so the tail units keep more
+headroom at 1.62 V with fast devices at 85 C.
 
 Replica loop
 ------------
@@ -128,14 +140,18 @@ MPC                4 x 12.5/0.5      L 0.5, so VO stays above the OTA's floor at
 MA, MB             4 x 2/0.5         input pair near threshold at 10 uA each
 RSA, RSB           5 kohm            cut the OTA's gm to about 115 uS
 MLA, MLB           8 x 2/0.5         wide, so the pair keeps its VDS at 1.62 V and -40 C
-CCO                3.6 pF            unity gain 30 to 52 MHz, 66 degrees or more
+CCO                3.6 pF            dominant pole at VO
+RZ                 2 kohm            zero near 22 MHz against the pole of DR2's track
 RY, CY             19 kohm, 0.45 pF  18 MHz, keeps RF out of the OTA
 MPCD               2 x 12.5/0.5      diode half of MPC while FC is high
 =================  ================  ================================================
 
 The loop also has a positive path through M2 itself (VBCS to G2 to Y). At DC its gain (gm2 times
 the resistance at Y, about 6) stays well below the replica's, and RB2 with CIN2 and RY with CY
-filter it. The phase margin is a row of our own (loop bench). With EN low VO is pulled to VDD.
+filter it. The phase margin is a row of our own (loop bench). On the extracted core DR2 carries
+a track across the device row, which puts a pole near 14 MHz inside the loop's unity gain, and
+RZ in series with CCO cancels it: 67.8 to 79.4 degrees at the five corners (loop bench,
+commit b1bae17). With EN low VO is pulled to VDD.
 During fast charge VO is the gate of MPCD, a diode half of MPC fed by one IREF unit, so the loop
 starts near its expected point without loading the mirror line VP.
 
@@ -216,8 +232,8 @@ Output load
 -----------
 
 At a fixed gain G the output resistors add F - 1 = 8 RD' / (G^2 Rs), so RD' wants to be small and
-the stage-1 transconductance large. RD is 46 ohm from the kit's card, heads included (the heads
-are 43% of it and carry no temperature coefficient), so RD' is 44 ohm with half of the 2 kohm
-mixer resistance. At a gain of 12 dB (G = 4) the loads give F - 1 = 0.44, the largest single
+the stage-1 transconductance large. RD is 39 ohm from the kit's card, heads included (the heads
+are half of it and carry no temperature coefficient), so RD' is 38 ohm with half of the 2 kohm
+mixer resistance. At a gain of 12 dB (G = 4) the loads give F - 1 = 0.38, the largest single
 term. Unequal RD3 and RD4 were tried and rejected, because the noise of M3 and M4 reaches the
 outputs partly as common mode only while the two loads are equal.
