@@ -32,16 +32,17 @@ the cascode line VCAS comes from a second bias output ICAS.
        fingers as the IREF diode (T3: base 36, bits 9 to 72; T4: base 5, bits 1 to 8)
      - VSS T3 T4 VNT EN TR0 TR1 TR2 TR3
    * - lna_mirror
-     - IREF diode (tail gate line), pfet mirror, replica of M1, the replica loop of M2 (sense
+     - IREF diode (tail gate line), pfet mirror with its cascode MN1C on a tap of the VCAS
+       resistor, replica of M1, the replica loop of M2 (sense
        replica MR2 at V(Y), OTA, control pfet MPC with its baseline MPB, diode MRD that makes
        VBCS, preset of VO during fast charge), the pfet replica of M2P on VBCP with its sink,
        VCAS from ICAS, source-switched fast-charge boosts of VBCS and VBCP, the FC inverter,
        power-down pulls
      - VDD VSS IREF ICAS VBCG VBCS EN EN_B FC VBCP Y FCB
    * - lna_bias
-     - beta multiplier on res_high_po with cascoded pfet mirror, a VGS-over-R branch that
-       gives a fifth of IREF and ICAS, level-sensitive start-up, bias-valid sense, fast-charge
-       one-shot
+     - beta multiplier on res_high_po with cascoded pfet mirror and cascoded nfets on their
+       own gate line VBNC, a VGS-over-R branch held by a two-stage loop that gives a fifth of
+       IREF and ICAS, level-sensitive start-up, bias-valid sense, fast-charge one-shot
      - VDD VSS IREF ICAS EN EN_B FC_DONE
    * - lna_ctrl
      - en = !pd, en_b = pd, tr = trim & en, fc = en & !fc_done, on sky130_fd_sc_hd cells
@@ -55,7 +56,7 @@ the cascode line VCAS comes from a second bias output ICAS.
      - VDD VSS RFIN OUTP OUTN PD TRIM0 TRIM1 TRIM2 TRIM3
 
 With EN low every path from VDD to VSS is cut: the bias core and its outputs are railed off, the
-gate lines of M1, M2, the replicas, the tails and VCAS are pulled to VSS, the gate line of M2P
-and its replica, the OTA output VO and the VGS-over-R mirror are pulled to VDD, and the M3 and M4
-gates sit at VDD with their tails off. The supply current with PD high is given in the README
-with the run that made it.
+gate lines of M1, M2, the replicas, the tails, VCAS, VBNC and the VGS-over-R node VC are pulled
+to VSS, MPNC is off, the gate line of M2P and its replica, the OTA output VO and the
+VGS-over-R mirror are pulled to VDD, and the M3 and M4 gates sit at VDD with their tails off.
+The supply current with PD high is given in the README with the run that made it.

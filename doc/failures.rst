@@ -276,3 +276,79 @@ S11 and the loop's margin missed on the first clean-clone run of the revision
    and 24% off its operating point), so CCO went back to 3.6 pF and the phase margin stands in
    the pending list. The choke stays at 24 nH (trim bench at four corners: gain_min 10.37 dB,
    NF at ss_hot 4.57 dB).
+
+The entries below came with the bias that regulates from 1.62 V. Unless an entry names another
+run, its figures are from scratch operating-point, .ac and wake-up runs of the blocks' netlists
+with the kit's corner files.
+
+Bias out of regulation at 1.62 V
+   With slow devices, high resistors and -40 C, IREF rose 8.9%, M2's current 11% and M2P's 16%
+   from 1.62 to 1.98 V, and the mid-band gain at code 8 rose 0.75 dB (0.46 dB at tt), on the
+   extracted core. The regulation bench read 8.87%, 11.2% and 0.71 dB there on the schematic.
+   The VGS-over-R branch stacked the pfet diode MPC0 (VSG 1.11 V), the follower MC2 and VR
+   (0.5 V), which needs about 1.7 V with MC2 in saturation, so MFC had 5 mV across it, MC2 had
+   1 mV and the branch's current was (VDD - VSG)/R. The mirror cascode MN1C sat on VCAS with
+   48 mV against a VDSAT of 77 mV, because MP0's VSG was 1.32 V, and MN2 of the beta multiplier
+   had no cascode, so its drain followed VDD. Fix: the VGS-over-R branch as a two-stage loop,
+   MN1 and MN2 under cascodes on VBNC, MN1C on a tap of the VCAS resistor and the VP line twice
+   as wide (sizing note, Bias reference). The regulation bench on the extracted core then reads
+   at most 0.61% for IREF and 1.06% for M2 at the five corners.
+
+Operating points that ngspice did not find
+   With the restacked bias, ngspice's operating point failed its gmin and source stepping at one
+   to four of 25 scratch points at -40 C, and in the regulation and bias_loop benches at ss_cold,
+   and ngspice fell back to a transient operating point without saying so on stdout. Its
+   currents had not settled: IREF at ss_cold and 1.62 V read 33.37 to 33.77 uA from one solver
+   option to the next, and one scratch gain was 0.35 dB off. The failing point moved with sizes
+   that do not enter the DC solution (CR's value changed it), and a nodeset on almost any group
+   of bias nodes, or .options srcsteps=100, let Newton's method converge. VBNC taken from a pfet
+   that the core does not feed, and MPC0 without a cascode, made the scratch points converge
+   more often, but not always. Fix: the regulation and bias_loop benches start their operating
+   point from the node voltages at the end of a 3 us power-up transient, and refuse a run that
+   still falls back. The other benches do not check for the fallback. On the extracted core at
+   the five corners the logs of the wakeup, startup, supply and loop benches, and of the
+   headroom bench at ff_hot, show none; the trim, sp, noise and model benches were not run.
+
+VBNC from a weak source slowed the wake-up
+   VBNC first came from a pfet as MP7 (0.42/10, 0.6 to 1.9 uA) into a 0.42/6 diode. It took
+   about 300 ns to charge the 0.45 pF of the cascode gates, and the core waited for it: wake-up
+   486 ns at ss_hot on the extracted core (wakeup bench) against 418 ns before, and at ss_cold
+   the supply current over the run's last 100 ns was 2.9% off its operating point, so the bench
+   gave no figure. Fix: MPNC 1/2 (6 to 18 uA) into a 0.6/1 diode, which brings VBNC up within
+   about 50 ns of PD falling.
+
+Fast VGS-over-R loop delayed the wake-up at ss_cold
+   With CR at 1.8 pF the wake-up on the schematic was 577 ns at ss_cold, with 3.6 pF 547 ns,
+   and 526 ns before the bias was restacked; on the extracted core 3.6 pF gave 616.7 ns
+   against 614.4 ns before. M1's replica settles within the fast-charge window while M2's loop
+   creeps for several hundred ns, and the gain falls as M1's current rises (MP1 5% wider costs
+   0.35 dB at ss_cold), so a reference that arrives early holds the gain below its band while
+   M2 catches up. Fix: CR at 5.4 pF, which also gives the loop more phase margin: 436 ns at
+   ss_cold and 363 ns at ss_hot on the schematic, with no change from a larger CR. The wakeup
+   bench on the extracted core at the five corners then reads 500.0 ns at ss_cold and 396.7 ns
+   at ss_hot, against 614.4 and 417.8 ns before, and 186.7 to 240.0 ns at the others.
+
+Cascode on the VGS-over-R share of ICAS, tried and removed
+   With MPCC cascoded on VBPC, the cascode had -46 mV of margin with slow devices, low resistors,
+   85 C and 1.62 V, and 4 mV at tt, 85 C and 1.62 V, because VCAS, near 1.15 V, leaves the ICAS
+   outputs about 0.45 V. ICAS only sets cascode gates, so MPCC drives ICAS directly.
+
+Gain over the supply range above 0.3 dB (row gain_supply)
+   With the bias regulated, the gain at code 8 changes 0.314 dB at ss_cold and 0.327 dB at
+   ff_cold from 1.62 to 1.98 V on the extracted core (regulation bench at the five corners),
+   and 0.22 to 0.26 dB at the other corners. IREF then stays within 0.61% and M2's current
+   within 1.06%. The rest comes from the signal path. The trim DAC's tail units (16/0.5) carry
+   7.5% more at 1.98 V, because their drains follow VDD, which is as much as one code step
+   (0.12 dB at ss_cold). M1 rises 3.4% through MP1's VSD, and Y, M2's drain, rises 0.36 V.
+   Attempts, each on the schematic at ss_cold:
+
+   - the regulated bias itself, 0.30 dB on the schematic and 0.31 dB extracted;
+   - a cascode on MNP, the sink of M2P's replica, gate on ICAS: M2P's change fell from 3.1% to
+     1.2%, but the gain's change only from 0.29 to 0.26 dB, and M2P lost 6% of its current, so
+     it was not kept;
+   - a cascode on MP1 as well, its gate held 1.5 V below VDD by an ideal source in a scratch
+     copy: M1's change fell from 3.4% to 2.3%, and the gain's change rose from 0.26 to
+     0.27 dB, because M1's current lowers the gain.
+
+   The row stands in the pending list. A drain level for the tail units that does not follow
+   VDD is the next lever, and it belongs to lna_trim and lna_comb rather than to the bias.

@@ -122,8 +122,8 @@ VSD.
 =================  ================  ================================================
 Element            Value             Reason
 =================  ================  ================================================
-MP2                28/1              70 uA, so M2 carries 6.3 mA at tt
-MPB                6.3/1             a quarter of MP2, keeps M2 biased with the loop off
+MP2                56/1              70 uA, so M2 carries 6.3 mA at tt
+MPB                12.6/1            a quarter of MP2, keeps M2 biased with the loop off
 MPC                4 x 12.5/0.5      L 0.5, so VO stays above the OTA's floor at ss_cold
 MA, MB             4 x 2/0.5         input pair near threshold at 10 uA each
 RSA, RSB           5 kohm            cut the OTA's gm to about 115 uS
@@ -146,13 +146,83 @@ Under a constant-gm reference the gain devices, which run near threshold, turn t
 reference current into gm almost one for one, so the gain rose 0.8 dB from -40 to 85 C. Scratch
 runs with ideal references showed the gain flat within 0.13 dB for a current that rises as
 T^0.5. The beta-multiplier core is four times wider (MN1 20/2, MN2 80/2, R1 5.2 kohm), so that
-it too works near threshold, and a fifth of IREF and ICAS comes from a VGS-over-R branch: MC1
-sets VR at its own VGS, which falls about 1.5 mV/K, MC2 follows it into RC (62 kohm), and the
-pfet diode MPC0 mirrors that current into IREF and ICAS. Over the process and resistor corners,
--40 and 85 C and 1.62 and 1.98 V, the mid-band gain at code 8 then stays within -0.63 and
-+0.27 dB of its value at 27 C and 1.8 V (scratch runs on the blocks' netlists), against -1.11
-and +0.74 dB before. At -40 C and 1.62 V the branch runs short of headroom, which leaves the
-low end of that range.
+it too works near threshold, and a fifth of IREF and ICAS comes from a VGS-over-R branch whose
+current falls with temperature.
+
+The reference has to regulate from 1.62 V with slow devices at -40 C, where a pfet's VSG is
+1.1 to 1.3 V. Every branch is therefore either cascoded or given its own bias:
+
+- MN1 and MN2 of the beta multiplier stand under the cascodes MN1C and MN2C, so that MN2's drain
+  no longer follows VDD and MN1 sits at MN2's VDS. Their gate line VBNC comes from MPNC, a pfet
+  switched on by EN_B that the core does not feed, into the diode MNNC. VBNC then exists as soon
+  as EN rises, which keeps the wake-up short, and it does not form a second loop with the core.
+- The VGS-over-R branch no longer stacks a follower under a pfet diode. That stack needed VR,
+  the diode's VSG and the follower's VDSAT, about 1.7 V at ss and -40 C. MFC now feeds VC, where
+  MC1, its gate on VR, takes its share and the diode MCD the rest. MC2, twice MCD, draws the
+  current of the pfet diode MPC0, and MPCR, a copy of MPC0, feeds RC, so VR settles at MC1's VGS
+  and the current in RC is VGS/R as before. MPCI and MPCC copy it into IREF and ICAS.
+- MFC, MPCR and MPCI have cascodes on VBPC. MPCC has none, because VCAS leaves the ICAS
+  outputs about 0.45 V, and ICAS sets only cascode gates. MPC0 has none either, because its
+  cascode kept ngspice from finding the operating point (failure notes).
+
+The VGS-over-R branch is a two-stage loop, VR to VC through MC1 and VC back to VR through MC2,
+MPC0 and MPCR. Its gain is 19 to 26 dB, and CR on VR sets its dominant pole. The bias_loop bench
+opens it at MC1's gate (a row of our own). On the extracted core at the five corners (``signoff
+sim signoff/dunwakelna.toml bias_loop --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --samples 0 -j
+2``, lna_bias from its schematic) unity gain is at 3.0 to 10.6 MHz with 78.6 to 93.9 degrees of
+phase margin. CR is larger than the margin needs, because a reference that arrives after M1's
+replica shortens the wake-up at ss_cold (failure notes).
+
+=================  ================  ================================================
+Element            Value             Reason
+=================  ================  ================================================
+MN1C, MN2C         20/0.5, 80/0.5    cascodes on VBNC, the ratio of MN1 and MN2
+MPNC               1/2               switched on by EN_B, 6 to 18 uA into MNNC
+MNNC               0.6/1             at ss_cold MN1 and MN2 keep 0.21 V, MN2C 0.19 V
+MFC                16/0.5            as MP1, 10 uA at tt into VC
+MC1                40/1              VR = VGS near threshold, -1.5 mV/K
+MCD, MC2           4/1, 8/1          current gain of 2, so VC stays low-impedance
+RC                 62 kohm           8.5 uA at tt
+CR                 5.4 pF            dominant pole of the VR loop, slow enough for the wake-up
+MPC0, MPCR         32/0.5            diode and its copy into RC
+MPCI, MPCC         32/0.5            the fifth of IREF and ICAS
+=================  ================  ================================================
+
+In lna_mirror the cascode MN1C had 48 mV against a VDSAT of 77 mV at ss, -40 C and 1.62 V,
+because it sat on VCAS while the pfet diode MP0 took 1.32 V. MN1C is now 6/0.5, as the VCAS
+diode MNC, and its gate VCN is a tap of the VCAS resistor (RCAS over RCASB, 4.7 kohm each,
+together as before), which leaves MN1 0.15 to 0.21 V at every corner. The pfet line VP is twice
+as wide, for a VSG 70 mV lower at ss_cold (MP1 66.5/1, MP2 56/1, MPB 12.6/1, MP2F 280/1), and
+MP0 is 29.6/1 rather than 32/1, because MN1 at its lower VDS carries 8% less than the IREF diode.
+
+The regulation bench reads IREF in a sense source at lna_bias's port and M2's current summed
+over its fingers, at 1.62 and 1.98 V with the corner's process and temperature. Its figures on
+the extracted core (``signoff sim signoff/dunwakelna.toml regulation --corner
+tt,ss_cold,ff_hot,ss_hot,ff_cold --samples 0 -j 2``), against 8.9%, 11% and 0.75 dB at ss_cold
+before:
+
+=========  ===========  ===========  ===========
+Corner     IREF         M2           Gain
+=========  ===========  ===========  ===========
+tt         0.37%        0.77%        0.256 dB
+ss_cold    0.61%        1.06%        0.314 dB
+ff_hot     0.22%        0.64%        0.221 dB
+ss_hot     0.35%        0.61%        0.216 dB
+ff_cold    0.45%        1.02%        0.327 dB
+=========  ===========  ===========  ===========
+
+The gain still misses its 0.3 dB at ss_cold and ff_cold. That part comes from the signal path
+and stands in the pending list (failure notes). Over the process and resistor corners, -40 and
+85 C and 1.62 and 1.98 V, the mid-band gain at code 8 stays within -0.29 and +0.20 dB of its
+value at 27 C and 1.8 V, against -0.63 and +0.27 dB before (scratch runs on the blocks'
+netlists; one of the 20 points, ss with high resistors at -40 C and 1.98 V, came from ngspice's
+transient fallback and reads +0.003 dB).
+
+At the five corners, in scratch operating points of the blocks' netlists at each corner's own
+supply, every bias branch keeps VDS - VDSAT of 38 mV or more. The exceptions are by design: the
+sense device MN5 pulls X down against MP7, and MPNC, whose gate is at VSS, works as a switched
+resistor, in triode at ff_hot. The smallest margin of a current source is the OTA tail MTO in
+lna_mirror, 38 mV at ss_cold, since Y now sits 30 mV lower at 1.62 V with M2's current held.
 
 Output load
 -----------

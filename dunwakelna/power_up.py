@@ -8,7 +8,7 @@ from dunwakelna.deck import simulate_alone
 # and ngspice then takes a transient one whose currents need not have settled. A bench that
 # needs an exact operating point first powers the circuit up in a transient from zero with PD
 # low, and starts its operating point from the node voltages at the end of it.
-STOP = 10e-6
+STOP = 3e-6
 STEP = 20e-9
 
 POWER_UP = """

@@ -116,15 +116,16 @@ C {devices/lab_pin.sym} 1940 270 0 1 {name=l211 lab=VDD}
 C {devices/lab_pin.sym} 1900 300 0 0 {name=l212 lab=EN_B}
 C {devices/lab_pin.sym} 1940 330 0 1 {name=l213 lab=VBNC}
 C {devices/lab_pin.sym} 1940 300 0 1 {name=l214 lab=VDD}
-T {weak source, as MP7} 1880 350 0 0 0.2 0.2 {}
+T {on while EN is high, 6 to 18 uA,
+so VBNC is up before the core} 1880 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 300 0 0 {name=MNNC W=0.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2260 270 0 1 {name=l215 lab=VBNC}
 C {devices/lab_pin.sym} 2220 300 0 0 {name=l216 lab=VBNC}
 C {devices/lab_pin.sym} 2260 330 0 1 {name=l217 lab=VSS}
 C {devices/lab_pin.sym} 2260 300 0 1 {name=l218 lab=VSS}
-T {long diode: MN1 and MN2 keep
-0.18 V at ss, -40 C, and MN2C
-0.24 V at 1.62 V} 2200 350 0 0 0.2 0.2 {}
+T {diode: MN1 and MN2 keep 0.21 V
+at ss, -40 C and 1.62 V, MN2C
+0.19 V} 2200 350 0 0 0.2 0.2 {}
 T {POWER DOWN} -200 490 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP5 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l44 lab=VDD}
@@ -365,11 +366,11 @@ C {devices/lab_pin.sym} 1600 2050 0 0 {name=l243 lab=VR}
 C {devices/lab_pin.sym} 1600 2110 0 0 {name=l244 lab=VSS}
 C {devices/lab_pin.sym} 1580 2080 0 0 {name=l245 lab=VSS}
 T {62 kohm, 8.5 uA of VGS/R at tt} 1560 2130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 2080 0 0 {name=CR W=30 L=30 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 2080 0 0 {name=CR W=30 L=30 MF=3 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 2050 0 0 {name=l246 lab=VR}
 C {devices/lab_pin.sym} 1920 2110 0 0 {name=l247 lab=VSS}
-T {3.6 pF, the loop's dominant pole,
-70 degrees or more} 1880 2130 0 0 0.2 0.2 {}
+T {5.4 pF, the loop's dominant pole,
+78 degrees or more} 1880 2130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2300 0 0 {name=MPC0 W=32 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2270 0 1 {name=l248 lab=VDD}
 C {devices/lab_pin.sym} -20 2300 0 0 {name=l249 lab=VPC}
