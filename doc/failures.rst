@@ -324,7 +324,9 @@ Fast VGS-over-R loop delayed the wake-up at ss_cold
    creeps for several hundred ns, and the gain falls as M1's current rises (MP1 5% wider costs
    0.35 dB at ss_cold), so a reference that arrives early holds the gain below its band while
    M2 catches up. Fix: CR at 5.4 pF, which also gives the loop more phase margin: 436 ns at
-   ss_cold and 363 ns at ss_hot on the schematic, with no change from a larger CR.
+   ss_cold and 363 ns at ss_hot on the schematic, with no change from a larger CR. The wakeup
+   bench on the extracted core at the five corners then reads 500.0 ns at ss_cold and 396.7 ns
+   at ss_hot, against 614.4 and 417.8 ns before, and 186.7 to 240.0 ns at the others.
 
 Cascode on the VGS-over-R share of ICAS, tried and removed
    With MPCC cascoded on VBPC, the cascode had -46 mV of margin with slow devices, low resistors,

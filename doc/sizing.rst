@@ -193,7 +193,7 @@ replica shortens the wake-up at ss_cold (failure notes).
 Element            Value             Reason
 =================  ================  ================================================
 MN1C, MN2C         20/0.5, 80/0.5    cascodes on VBNC, the ratio of MN1 and MN2
-MPNC               1/2               6 to 18 uA into MNNC, independent of the core
+MPNC               1/2               switched on by EN_B, 6 to 18 uA into MNNC
 MNNC               0.6/1             at ss_cold MN1 and MN2 keep 0.21 V, MN2C 0.19 V
 MFC                16/0.5            as MP1, 10 uA at tt into VC
 MC1                40/1              VR = VGS near threshold, -1.5 mV/K
@@ -218,15 +218,29 @@ tt,ss_cold,ff_hot,ss_hot,ff_cold --samples 0 -j 2``), against 8.9%, 11% and 0.75
 before:
 
 =========  ===========  ===========  ===========
-Corner     IREF         M2           gain
-=========  ===========  ===========  ===========
 @REGTABLE@
+=======
+Corner     IREF         M2           Gain
+=========  ===========  ===========  ===========
+tt         0.37%        0.77%        0.256 dB
+ss_cold    0.61%        1.06%        0.314 dB
+ff_hot     0.22%        0.64%        0.221 dB
+ss_hot     0.35%        0.61%        0.216 dB
+ff_cold    0.45%        1.02%        0.327 dB
 =========  ===========  ===========  ===========
 
 The gain still misses its 0.3 dB at ss_cold and ff_cold. That part comes from the signal path
 and stands in the pending list (failure notes). Over the process and resistor corners, -40 and
-85 C and 1.62 and 1.98 V, the mid-band gain at code 8 stays within @DRIFT@ of its value at 27 C
-and 1.8 V (scratch runs on the blocks' netlists), against -0.63 and +0.27 dB before.
+85 C and 1.62 and 1.98 V, the mid-band gain at code 8 stays within -0.29 and +0.20 dB of its
+value at 27 C and 1.8 V, against -0.63 and +0.27 dB before (scratch runs on the blocks'
+netlists; one of the 20 points, ss with high resistors at -40 C and 1.98 V, came from ngspice's
+transient fallback and reads +0.003 dB).
+
+At the five corners, in scratch operating points of the blocks' netlists at each corner's own
+supply, every bias branch keeps VDS - VDSAT of 38 mV or more. The exceptions are by design: the
+sense device MN5 pulls X down against MP7, and MPNC, whose gate is at VSS, works as a switched
+resistor, in triode at ff_hot. The smallest margin of a current source is the OTA tail MTO in
+lna_mirror, 38 mV at ss_cold, since Y now sits 30 mV lower at 1.62 V with M2's current held.
 
 Output load
 -----------
