@@ -60,13 +60,14 @@ RS3                150 ohm           GY' = 17.7 mS with the output conductance o
 M3                 200 x 1.5/0.15    2.2 mA at code 8, gm3 33 mS, Rg 0.8 ohm
 M4                 16 x 1/0.15       0.09 mA at code 8, Rg 6.7 ohm
 CX2                40 pF             13 ohm at 0.3 GHz, well under 1/gm3 and RS3/5
-CX1                6 pF              88 ohm at 0.3 GHz, under RS4/5 = 130 ohm
+CX1                6 pF              88 ohm at 0.3 GHz, under RS4/5 = 174 ohm
 CT3, CT4           14.5, 4 pF        tail bypass
 RD3, RD4           39 ohm            three 5.73/0.79 um strips, heads half of it
 =================  ================  ================================================
 
 The RF fingers are 1.5 to 2.5 um so that gm Rg stays at or below about 0.05 (0.056 on M2 at
-ff_cold, the largest). At L 0.15 the kit's generator contacts alternate fingers at one end only,
+ff_cold; M1 at its higher current reads 0.048 at tt and, scaled as before, about 0.06 at
+ff_cold). At L 0.15 the kit's generator contacts alternate fingers at one end only,
 so the fingers cannot be contacted at both ends. Each replica takes its device's finger, so a
 mirror ratio is a finger count.
 
@@ -218,8 +219,6 @@ tt,ss_cold,ff_hot,ss_hot,ff_cold --samples 0 -j 2``), against 8.9%, 11% and 0.75
 before:
 
 =========  ===========  ===========  ===========
-@REGTABLE@
-=======
 Corner     IREF         M2           Gain
 =========  ===========  ===========  ===========
 tt         0.37%        0.77%        0.256 dB

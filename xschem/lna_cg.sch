@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=D1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=G1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=RFIN}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {CG device, 80 fingers of 1.75 um: Rg 2.3 ohm, gm*Rg 0.04 (0.05 at ff_cold)} -60 50 0 0 0.2 0.2 {}
+T {CG device, 80 fingers of 1.75 um: Rg 2.3 ohm, gm*Rg 0.048 (about 0.06 at ff_cold)} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MC1 W=70 L=0.15 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -30 0 1 {name=l5 lab=X}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=VCAS}
