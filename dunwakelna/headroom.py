@@ -10,10 +10,12 @@ CODE = 15
 WINDING_OHM = 2  # top of the choke's range, which lifts the CG source
 
 # Tail units of the trim DAC: sinks on the IREF line whose other end is inside lna_trim. The
-# mirror's sinks on the same line drain elsewhere and are left out.
+# mirror's sinks on the same line drain elsewhere and are left out. T3's units carry the most at
+# code 15, and T4's, which switch on the complements of the code, at code 0, where they are read.
 TAIL_GATE = "iref"
-TAIL_PREFIX = "xtrim_"
-GROUPS = ("tail", "mc1", "m2", "m2p")
+TAIL_PREFIXES = {"tail": "xtrim_d3", "tail4": "xtrim_d4"}
+GROUPS = ("tail", "tail4", "mc1", "m2", "m2p")
+CODE0_GROUPS = ("tail4",)
 
 DECK = """
 .include "{netlist}"
@@ -46,6 +48,8 @@ echo "headroom gain_c15_mid_db $&gain_mid"
 destroy all
 alterparam code = 0
 reset
+op
+{probes_code0}
 ac lin 1 0.65g 0.65g
 let gain = db(2*(v(outp)-v(outn)))
 echo "headroom gain_c0_mid_db $&gain"
@@ -55,14 +59,14 @@ NODE_FIGURES = ("t3_c15_v", "t4_c15_v", "x_c15_v", "y_c15_v")
 GAIN_FIGURES = ("gain_c15_min_db", "gain_c15_mid_db", "gain_c0_mid_db")
 
 
-def tail_units(elements):
+def tail_units(elements, prefix):
     found = []
     for element in elements:
         if not blocks.FET.match(element.model) or len(element.nets) != 4:
             continue
         drain, gate, source, _ = element.nets
         channel = {drain, source}
-        if gate == TAIL_GATE and "vss" in channel and any(net.startswith(TAIL_PREFIX) for net in channel):
+        if gate == TAIL_GATE and "vss" in channel and any(net.startswith(prefix) for net in channel):
             found.append(element)
     return found
 
@@ -71,16 +75,19 @@ def headroom_groups(text):
     """The fingers of each group, by the nets that they join."""
     elements, _ = blocks.flatten_core(text)
     devices = blocks.device_groups(elements)
-    groups = {"tail": tail_units(elements), "mc1": devices["mc1"], "m2": devices["m2"], "m2p": devices["m2p"]}
+    groups = {name: tail_units(elements, prefix) for name, prefix in TAIL_PREFIXES.items()}
+    groups |= {"mc1": devices["mc1"], "m2": devices["m2"], "m2p": devices["m2p"]}
     empty = [name for name, fingers in groups.items() if not fingers]
     if empty:
         raise MeasurementError(f"no finger of {', '.join(empty)} found in lna_core")
     return groups
 
 
-def probe_lines(groups):
+def probe_lines(groups, names=None):
     lines = []
     for name, fingers in groups.items():
+        if names is not None and name not in names:
+            continue
         for number, finger in enumerate(fingers):
             for parameter in ("vds", "vdsat"):
                 lines.append(f"let p = {blocks._spice_name(finger)}[{parameter}]")
@@ -119,7 +126,8 @@ def main(argv=None):
     groups = headroom_groups(netlist.read_text())
     deck = DECK.format(netlist=netlist, kit_cells=Path(os.environ["PDK_ROOT"], KIT_CELLS), root=ROOT,
                        code=CODE, winding=WINDING_OHM, core=blocks.CORE_PATH,
-                       probes="\n".join(probe_lines(groups)))
+                       probes="\n".join(probe_lines(groups, [name for name in GROUPS if name not in CODE0_GROUPS])),
+                       probes_code0="\n".join(probe_lines(groups, CODE0_GROUPS)))
     text = simulate_alone(folder, "headroom", deck)
 
     found = values(text, "headroom")

@@ -13,13 +13,13 @@ OPERATING_POINT = (CASES / "headroom_op.txt").read_text()
 def test_the_groups_hold_the_tail_units_and_no_mirror_sink():
     groups = headroom.headroom_groups(CORE)
     names = {name: [finger.path.rsplit(".", 1)[1] for finger in fingers] for name, fingers in groups.items()}
-    assert names == {"tail": ["x7", "x8", "x9"], "mc1": ["x1"], "m2": ["x2", "x3"], "m2p": ["x4"]}
+    assert names == {"tail": ["x7", "x8"], "tail4": ["x9"], "mc1": ["x1"], "m2": ["x2", "x3"], "m2p": ["x4"]}
 
 
 def test_each_group_has_its_smallest_margin():
     worst = headroom.margins(OPERATING_POINT, headroom.headroom_groups(CORE))
     assert {name: round(1000 * margin, 3) for name, (margin, _) in worst.items()} == \
-        {"tail": 20.0, "mc1": 60.0, "m2": 820.0, "m2p": 350.0}
+        {"tail": 20.0, "tail4": 169.0, "mc1": 60.0, "m2": 820.0, "m2p": 350.0}
     assert worst["tail"][1] == "xfix.xdut.xcore.x8"
 
 
@@ -42,6 +42,15 @@ def test_probes_name_each_finger_by_its_polarity():
     assert "let p = @m.xfix.xdut.xcore.x8.msky130_fd_pr__nfet_01v8[vdsat]" in lines
     assert "let p = @m.xfix.xdut.xcore.x4.msky130_fd_pr__pfet_01v8[vds]" in lines
     assert len(lines) == 4 * 7
+
+
+def test_the_t4_units_are_probed_apart_for_the_code_0_operating_point():
+    groups = headroom.headroom_groups(CORE)
+    code0 = headroom.probe_lines(groups, headroom.CODE0_GROUPS)
+    rest = headroom.probe_lines(groups, [name for name in headroom.GROUPS if name not in headroom.CODE0_GROUPS])
+    assert code0 == ["let p = @m.xfix.xdut.xcore.x9.msky130_fd_pr__nfet_01v8[vds]", 'echo "op:tail4:0:vds $&p"',
+                     "let p = @m.xfix.xdut.xcore.x9.msky130_fd_pr__nfet_01v8[vdsat]", 'echo "op:tail4:0:vdsat $&p"']
+    assert len(rest) == 4 * 6 and not any("x9." in line for line in rest)
 
 
 def test_no_tail_unit_fails():
