@@ -86,7 +86,8 @@ cases with hand calculation and reduced ngspice decks of its own.
    * - 11
      - A 3 us wake-up transient over three corners took half of CI.
      - medium
-     - 1.5 us at a 35 ps step, three saved vectors, no planted fault on the wake-up rows.
+     - 1.2 us at a 50 ps step (first 1.5 us at 35 ps), three saved vectors, no planted fault on
+       the wake-up rows.
      - CI wall time in the README
    * - 12
      - With fast devices at 85 C and 1.62 V, X and Y sit near 0.97 V, so DC-coupled combiner

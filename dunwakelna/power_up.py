@@ -9,13 +9,15 @@ from dunwakelna.deck import simulate_alone
 # needs an exact operating point first powers the circuit up in a transient from zero with PD
 # low, and starts its operating point from the node voltages at the end of it.
 STOP = 3e-6
+# The largest step is the print step: without it ngspice caps the step at a fiftieth of the
+# saved span (0.8 ns), and the run takes 150 times the points that a power-up needs.
 STEP = 20e-9
 
 POWER_UP = """
 .control
 set num_threads=1
 set filetype=ascii
-tran {step} {stop} {start} uic
+tran {step} {stop} {start} {step} uic
 write {raw}
 .endc
 """

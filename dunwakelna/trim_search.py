@@ -4,9 +4,10 @@ from pathlib import Path
 from dunwakelna import trim
 from dunwakelna.data import run
 
-# The routine's code, from the typical model and the tester's two measurements, against the code
-# that a search over every code on transistors finds at the corner's own supply and temperature.
-CORNER_TARGET_DB = 12.0
+# The routine's code, from the typical table and the tester's two measurements, against the code
+# that a search over every code on transistors finds for the same die at the tester's conditions,
+# where the routine aims. The gains at the corner's own supply and temperature show what the
+# drift from 27 C and 1.8 V then adds.
 
 
 def nearest(gains, target):
@@ -17,19 +18,28 @@ def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     tester, typical, routine = trim.production_trim(folder)
+    at_tester = trim.code_sweep(folder, "search_tester", trim.CODES)
     at_corner = trim.code_sweep(folder, "search_corner", trim.CODES, conditions="")
-    best = nearest(at_corner, CORNER_TARGET_DB)
+    best = nearest(at_tester, trim.TARGET_DB)
+    # half the die's own step between the nearest code and its neighbour toward the routine's side
+    neighbour = best + 1 if at_tester[best] < trim.TARGET_DB else best - 1
+    neighbour = min(max(neighbour, 0), 15)
+    half_step = abs(at_tester[neighbour] - at_tester[best]) / 2
 
     print(f"routine_code = {routine}")
     print(f"nearest_code = {best}")
-    print(f"routine_error_db = {at_corner[routine] - CORNER_TARGET_DB:.4f}")
-    print(f"nearest_error_db = {at_corner[best] - CORNER_TARGET_DB:.4f}")
+    print(f"routine_error_db = {at_tester[routine] - trim.TARGET_DB:.4f}")
+    print(f"nearest_error_db = {at_tester[best] - trim.TARGET_DB:.4f}")
+    print(f"half_step_db = {half_step:.4f}")
+    print(f"corner_trimmed_db = {at_corner[routine]:.4f}")
     print(f"tester_current_ma = {tester['current_ma']:.4f}")
     print(f"tester_gain_db = {tester['gain_db']:.4f}")
     print(f"typical_current_ma = {typical.current_ma:.4f}")
     print(f"typical_test_db = {typical.gain_test_db:.4f}")
     for code in trim.CODES:
         print(f"typical_code{code}_db = {typical.gain_mid_db[code]:.4f}")
+    for code in trim.CODES:
+        print(f"tester_code{code}_db = {at_tester[code]:.4f}")
     for code in trim.CODES:
         print(f"corner_code{code}_db = {at_corner[code]:.4f}")
 

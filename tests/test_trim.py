@@ -9,7 +9,7 @@ import pytest
 from dunwakelna.data import MeasurementError
 from dunwakelna.deck import values
 from dunwakelna.trim import tester_model as read_table
-from dunwakelna.trim import (CURRENT_WINDOW, GAIN_WINDOW_DB, WINDOW_TYPICAL_MA, WINDOW_TYPICAL_TOLERANCE, TrimError, TrimModel, measured, mismatch_sample,
+from dunwakelna.trim import (CURRENT_WINDOW, GAIN_WINDOW_DB, TARGET_DB, WINDOW_TYPICAL_MA, WINDOW_TYPICAL_TOLERANCE, TrimError, TrimModel, measured, mismatch_sample,
                              pick_code, table_differences, typical_header, typical_model,
                              typical_section, typical_sweep, with_choke)
 
@@ -236,6 +236,31 @@ def test_every_corner_is_trimmed_into_the_window_from_the_typical_table(corner):
     code = pick_code(die["current_ma"], die["gain_test_db"], typical)
     low, high = GAIN_WINDOW_DB
     assert low <= die["gain_mid_db"][code] <= high
+
+
+# The routine aims at TARGET_DB at the tester's 27 C and 1.8 V, so its code is judged there against
+# the code whose gain lies nearest the target: it may miss it by no more than half the die's own
+# step between the two. The fast corners are a listed miss: their roll-off from mid-band to
+# 0.9 GHz is 0.60 dB against the typical table's 0.74 dB, so the routine puts the die 0.11 dB
+# high and picks code 12, 0.17 dB under the target, where code 13 lands 0.02 dB over it.
+FAST_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the fast die's roll-off to 0.9 GHz is "
+                              "not the typical table's, and the routine picks one code low")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", pytest.param("ff_hot", marks=FAST_MISS), "ss_hot",
+                                    pytest.param("ff_cold", marks=FAST_MISS)])
+def test_the_routine_lands_within_half_a_step_of_the_nearest_code(corner):
+    typical, dies = corner_figures()
+    die = dies[corner]
+    gains = die["tester_mid_db"]
+    assert len(gains) == 16
+    code = pick_code(die["current_ma"], die["gain_test_db"], typical)
+    nearest = min(range(16), key=lambda c: abs(gains[c] - TARGET_DB))
+    # half the die's step from the nearest code to its neighbour on the target's far side, as the
+    # search record prints it (half_step_db)
+    neighbour = min(max(nearest + 1 if gains[nearest] < TARGET_DB else nearest - 1, 0), 15)
+    half_step = abs(gains[neighbour] - gains[nearest]) / 2
+    assert abs(gains[code] - TARGET_DB) <= abs(gains[nearest] - TARGET_DB) + half_step
 
 
 def test_the_extreme_mismatch_samples_pass_the_current_window():

@@ -1,56 +1,67 @@
 # Figures of the production trim, typed in from
-#   signoff sim doc/records/trim_search.toml trim_search --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --samples 0
-# by make records (doc/records/trim_search.txt; lna_core extracted, lna_bias and the logic
-# from their schematics). Replace every table from a new run of the same command when the circuit changes.
+#   signoff sim doc/records/trim_search.toml trim_search --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --samples 0 -j 4
+# by make records (doc/records/trim_search.txt; lna_core extracted at commit 5e60996, lna_bias and
+# the logic from their schematics). Replace every table from a new run of the same command when
+# the circuit changes.
 #
-# [typical] is the typical model (tt, no mismatch, 27 C, 1.8 V) as trim_search prints it:
+# [typical] is the typical table (tt, no mismatch, 27 C, 1.8 V) as trim_search prints it:
 # current_ma is typical_current_ma, gain_test_db is typical_test_db (0.9 GHz, code 8) and
 # gain_mid_db is typical_code0_db to typical_code15_db.
 #
 # Each [corner.NAME] is one die on transistors. current_ma and gain_test_db are the tester's
-# (tester_current_ma, tester_gain_db at 27 C and 1.8 V), and gain_mid_db is corner_code0_db to
-# corner_code15_db, the mid-band gain of each code at the corner's own supply and temperature.
+# (tester_current_ma, tester_gain_db at 27 C and 1.8 V), tester_mid_db is tester_code0_db to
+# tester_code15_db, the mid-band gain of each code at the tester's 27 C and 1.8 V, and gain_mid_db
+# is corner_code0_db to corner_code15_db, the same at the corner's own supply and temperature.
 
 [typical]
-current_ma = 10.5349
-gain_test_db = 12.5407
-gain_mid_db = [10.3692, 11.1269, 11.6762, 12.0928, 12.4195, 12.6823, 12.8979, 13.0778,
-           13.2299, 13.3599, 13.4722, 13.5698, 13.6553, 13.7307, 13.7973, 13.8565]
+current_ma = 10.6090
+gain_test_db = 11.5985
+gain_mid_db = [10.1297, 10.5083, 10.8443, 11.1463, 11.4212, 11.6736, 11.9077, 12.1270,
+           12.3348, 12.5325, 12.7227, 12.9073, 13.0887, 13.2686, 13.4499, 13.6375]
 
 [corner.tt]
-current_ma = 10.5349
-gain_test_db = 12.4863
-gain_mid_db = [10.3274, 11.0820, 11.6292, 12.0441, 12.3699, 12.6319, 12.8470, 13.0264,
-           13.1784, 13.3084, 13.4207, 13.5183, 13.6041, 13.6795, 13.7464, 13.8056]
+current_ma = 10.6090
+gain_test_db = 11.5985
+tester_mid_db = [10.1297, 10.5083, 10.8443, 11.1463, 11.4212, 11.6736, 11.9077, 12.1270,
+           12.3348, 12.5325, 12.7227, 12.9073, 13.0887, 13.2686, 13.4499, 13.6375]
+gain_mid_db = [10.1297, 10.5083, 10.8443, 11.1463, 11.4212, 11.6736, 11.9077, 12.1270,
+           12.3348, 12.5325, 12.7227, 12.9073, 13.0887, 13.2686, 13.4499, 13.6375]
 
 [corner.ss_cold]
-current_ma = 9.2475
-gain_test_db = 13.0242
-gain_mid_db = [10.0264, 10.8478, 11.4513, 11.9137, 12.2796, 12.5760, 12.8209, 13.0262,
-           13.2007, 13.3507, 13.4808, 13.5943, 13.6942, 13.7824, 13.8608, 13.9304]
+current_ma = 9.3624
+gain_test_db = 12.1112
+tester_mid_db = [10.7648, 11.1476, 11.4871, 11.7921, 12.0692, 12.3233, 12.5584, 12.7780,
+           12.9852, 13.1815, 13.3693, 13.5505, 13.7271, 13.9007, 14.0738, 14.2509]
+gain_mid_db = [10.4136, 10.8124, 11.1675, 11.4875, 11.7788, 12.0464, 12.2942, 12.5257,
+           12.7440, 12.9507, 13.1480, 13.3377, 13.5216, 13.7010, 13.8777, 14.0551]
 
 [corner.ff_hot]
-current_ma = 12.4349
-gain_test_db = 11.7345
-gain_mid_db = [9.6932, 10.4287, 10.9598, 11.3606, 11.6741, 11.9252, 12.1307, 12.3013,
-           12.4456, 12.5682, 12.6738, 12.7652, 12.8453, 12.9153, 12.9772, 13.0317]
+current_ma = 12.4728
+gain_test_db = 10.8980
+tester_mid_db = [9.2900, 9.6677, 10.0031, 10.3049, 10.5802, 10.8336, 11.0692, 11.2909,
+           11.5019, 11.7038, 11.8991, 12.0901, 12.2792, 12.4685, 12.6610, 12.8619]
+gain_mid_db = [9.3236, 9.7040, 10.0419, 10.3459, 10.6230, 10.8782, 11.1155, 11.3387,
+           11.5512, 11.7545, 11.9513, 12.1437, 12.3342, 12.5248, 12.7183, 12.9197]
 
 [corner.ss_hot]
-current_ma = 9.2475
-gain_test_db = 13.0242
-gain_mid_db = [10.6710, 11.4776, 12.0651, 12.5118, 12.8630, 13.1458, 13.3780, 13.5714,
-           13.7346, 13.8736, 13.9929, 14.0953, 14.1836, 14.2592, 14.3232, 14.3757]
+current_ma = 9.3624
+gain_test_db = 12.1112
+tester_mid_db = [10.7648, 11.1476, 11.4871, 11.7921, 12.0692, 12.3233, 12.5584, 12.7780,
+           12.9852, 13.1815, 13.3693, 13.5505, 13.7271, 13.9007, 14.0738, 14.2509]
+gain_mid_db = [10.6917, 11.0766, 11.4168, 11.7213, 11.9970, 12.2489, 12.4812, 12.6974,
+           12.9006, 13.0926, 13.2757, 13.4519, 13.6231, 13.7908, 13.9576, 14.1273]
 
 [corner.ff_cold]
-current_ma = 12.4349
-gain_test_db = 11.7345
-gain_mid_db = [9.9265, 10.6266, 11.1323, 11.5141, 11.8133, 12.0530, 12.2495, 12.4129,
-           12.5515, 12.6695, 12.7716, 12.8602, 12.9382, 13.0068, 13.0679, 13.1222]
+current_ma = 12.4728
+gain_test_db = 10.8980
+tester_mid_db = [9.2900, 9.6677, 10.0031, 10.3049, 10.5802, 10.8336, 11.0692, 11.2909,
+           11.5019, 11.7038, 11.8991, 12.0901, 12.2792, 12.4685, 12.6610, 12.8619]
+gain_mid_db = [9.5097, 9.8830, 10.2155, 10.5157, 10.7902, 11.0436, 11.2798, 11.5024,
+           11.7147, 11.9180, 12.1148, 12.3073, 12.4979, 12.6885, 12.8824, 13.0853]
 
 # Tester currents of the 30 mismatch samples at tt, the lowest and the highest, from
 #   signoff sim signoff/dunwakelna.toml trim --corner tt --samples 30
-# on the circuit of commit 99e227b (tester_current_ma=8.2307..11.583, sigma 0.766, against a
-# typical 9.8806 mA then). That run was not repeated on the present circuit, whose typical
-# current is 10.535 mA. The sign-off's own mismatch run at tt trims every sample of it.
+# on the circuit of commit b1bae17 (tester_current_ma=8.9242..12.537, sigma 8.4% of the typical
+# 10.609 mA). The sign-off's own mismatch run at tt trims every sample of it.
 [mismatch]
-current_ma = [8.2307, 11.5827]
+current_ma = [8.9242, 12.5370]
