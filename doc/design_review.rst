@@ -86,8 +86,8 @@ cases with hand calculation and reduced ngspice decks of its own.
    * - 11
      - A 3 us wake-up transient over three corners took half of CI.
      - medium
-     - 1.2 us at a 50 ps step (first 1.5 us at 35 ps), three saved vectors, no planted fault on
-       the wake-up rows.
+     - 1.5 us at a 50 ps step (first at 35 ps), three saved vectors, no planted fault on the
+       wake-up rows.
      - CI wall time in the README
    * - 12
      - With fast devices at 85 C and 1.62 V, X and Y sit near 0.97 V, so DC-coupled combiner
@@ -341,7 +341,7 @@ redraw of the core.
      - S11 and K are read by the trim bench at the code that it picks. M1 runs 25% more current
        for an input conductance near 22 mS, with RL1 and RS4 set so that X and GX' stay.
      - rows s11_max and stability_k (trim bench), s11_trim_ends (sp bench at codes 0 and 15,
-       ss_cold), doc/records/choke_tolerance.txt
+       ss_cold and ss_hot), doc/records/choke_tolerance.txt
    * - 41
      - The trim was off-centre: a typical die shipped code 4, codes 9 to 15 were never used, the
        used steps ran 0.42 to 0.76 dB, and the slow die's low code cost NF at ss_hot.

@@ -171,7 +171,10 @@ One mismatch sample above the NF limit at ss_hot
    extracted core at the five corners, in a scratch copy) the gain rose, the trim took one to
    three codes less (code 4 at ss_hot), so NF at ss_hot fell only from
    4.38 to 4.36 dB, while gain_min at ss_cold fell from 10.25 to 10.01 dB. It was not kept. The
-   sample stands in the pending list with its best figure, 4.51 dB.
+   sample stood in the pending list with its best figure, 4.51 dB. Fixed by the trim that ships
+   near code 8 (entry on the off-centre trim): the rerun on the extracted core of commit 03bcd64
+   reads NF 4.18 to 4.30 dB and gain at least 10.89 dB over the 30 samples, which ship codes 3
+   to 10 (doc/records/mismatch_ss_hot.txt).
 
 The entries below came with the model, the production trim and the logic flow.
 
@@ -399,3 +402,22 @@ S11 missed at the code that ships
    level and GX' stay where they were. S11 at ss_cold then reads -8.25, -8.45 and -8.51 dB at
    codes 0, 5 and 15, and -8.12 dB at worst with the choke at 25.2 nH (sp bench, extracted,
    commit b1bae17).
+
+Fast die trimmed one code low
+   The search over every code (doc/records/trim_search.txt, extracted core of commit 5e60996)
+   finds the routine's code nearest the target at tt and on slow silicon, but on fast silicon
+   with low resistors and capacitors it picks code 12, 0.171 dB under the 12.45 dB target at the
+   tester's 27 C and 1.8 V, where code 13 lands 0.019 dB over it; half a step there is
+   0.095 dB. The routine moves the die's 0.9 GHz gain to mid-band by the typical table's
+   difference, 0.74 dB, but the fast die falls only 0.60 dB from mid-band to 0.9 GHz and the slow
+   die 0.87 dB, so the fast die is read 0.11 dB high. The trimmed gain stays inside its window
+   (12.33 dB at ff_hot, 12.50 dB at ff_cold). Not fixed: it stands in the pending list, and a
+   test keeps the two fast corners as a listed miss. The tester measures the gain at 0.9 GHz as
+   the specification has it; a roll-off that follows the corner less is the lever.
+
+Wake-up run shortened to 1.2 us
+   To bring CI under 30 minutes the wake-up transient was cut from 1.5 us to 1.2 us at a 50 ps
+   step. At tt the wake-up time stayed 218.9 ns, but at ss_cold the supply current over the last
+   100 ns was 2.17% off its operating point, past the bench's 2%, though the gain had held within
+   1 dB since 440 ns (signoff sim of the wakeup bench, extracted core, commit 03bcd64). The bias
+   still settles slowly there after the gain has. Fix: the run is 1.5 us again, at the 50 ps step.

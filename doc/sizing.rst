@@ -116,8 +116,13 @@ the range keeps steps near 0.2 dB where gm3 grows past GY' and T3 alone would gi
 The typical table (``dunwakelna/typical.txt``, extracted core) steps 0.38 dB from code 0 to 1,
 0.25 dB from 4 to 5 and 0.18 to 0.23 dB from code 5 up. The production trim ships code 9 at tt,
 6 on slow and 12 on fast silicon, and codes 5 to 13 over 30 mismatch samples at tt (trim bench,
-commit b1bae17). RD is 39 ohm so that the typical die ships near code 8 at the target of
-12.45 dB. T3 at code 15 carries 144 units against 171 before, so the tail units keep more
+commit b1bae17), and codes 3 to 10 over 30 samples at ss_hot (doc/records/mismatch_ss_hot.txt).
+RD is 39 ohm so that the typical die ships near code 8 at the target of 12.45 dB. The search over
+every code at the tester's 27 C and 1.8 V (doc/records/trim_search.txt, commit 5e60996) finds
+the routine's code the nearest one on the typical and slow dies, within 0.08 and 0.11 dB of the
+target, but one code low on the fast die (0.17 dB under, where code 13 lands 0.02 dB over): the
+fast die falls 0.60 dB from mid-band to 0.9 GHz against the typical table's 0.74 dB. That miss
+stands in the pending list. T3 at code 15 carries 144 units against 171 before, so the tail units keep more
 headroom at 1.62 V with fast devices at 85 C.
 
 Replica loop

@@ -16,7 +16,7 @@ the macro wakes from power-down in well under a microsecond.
   Vs --/\/\/--+--------+------ RFIN --+--> lna_cg   M1 common gate + MC1, RL1 ------------ X ---+    |
               |        |              |                                                         |    |
             choke    (outside)        +--> lna_cs   CIN2/M2 nfet, CIN2P/M2P pfet, RL2 ------ Y ---+    |
-            26 nH                                                                               |    |
+            24 nH                                                                               |    |
                                            lna_comb  M3 (gate from X), M4 (gate from Y)          |--> OUTP, OUTN
                                                      CX2: Y to source of M3                     |    (mixer input)
                                                      CX1: X to source of M4                     |    |
@@ -96,10 +96,12 @@ stand in `signoff/pending` the verdict is at best `SIGNOFF OPEN`.
 The rows of the gain, NF, match, stability, power, power-down current and wake-up are judged
 at the code that the production trim picks at each corner. The trim, supply and wake-up benches
 each run the routine first, from the tester's two measurements of the die at 27 C and 1.8 V and
-one sweep of the design over the 16 codes at tt with no mismatch, and then simulate at the
-picked code, which they print as `code`. A mismatch sample of the trim bench runs only the
+the typical table that the tester holds (`dunwakelna/typical.txt`, the design's gain at each of
+the 16 codes at tt with no mismatch, written by `make typical`), and then simulate at the picked
+code, which they print as `code`. The trim bench's run at tt sweeps the design again and fails
+when the committed table no longer matches it. A mismatch sample of the trim bench runs only the
 tester, the routine and the gain and NF check. Row s11_trim_ends holds the match at codes 0 and
-15 at ss_cold, so that a die at either end of the trim keeps it.
+15 at ss_cold and ss_hot, so that a die at either end of the trim keeps it.
 
 ## Use
 
@@ -110,7 +112,8 @@ packages and builds the netlists first.
 |---|---|
 | `make sim` | the whole LNA on transistors at tt, every bench of `signoff/dunwakelna.toml` to the end, then one summary of the rows as signoff printed them with the view of each bench's cells; it fails after the summary if a bench failed or a row was missed (`SIM_JOBS=2` passes `-j 2` to signoff) |
 | `make check` | the tests of the measurement code (`python3 -m pytest -q tests`) |
-| `make records` | the runs kept outside CI (trim ends, crossings, mismatch at ss_hot, two-tone, search over every code), written to `doc/records/` |
+| `make records` | the runs kept outside CI (trim ends, crossings, mismatch at ss_hot, two-tone, search over every code, gate resistance, choke tolerance), written to `doc/records/` |
+| `make typical` | the tester's typical table, `dunwakelna/typical.txt`, from the trim bench's sweep of the design at tt |
 | `make plots` | the datasheet's plots in `doc/plots/`, from the last `signoff run signoff/dunwakelna.toml` in `build/` |
 | `make layout` | lna_core drawn in Magic into `build/layout/`, and its LVS netlist into `build/lvs/` |
 | `make deps` | the Python packages in `requirements.txt`, installed with pip (run by the commands above) |
