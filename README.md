@@ -76,8 +76,13 @@ corners, every bench at the twelve crossings that no corner holds (doc/records/c
 the mismatch rows at ss_hot, the two-tone intermodulation at tt, the search over all 16 codes
 against which the production trim is checked, and the NF with the estimated poly gate
 resistances in series with the RF fingers (doc/records/gate_resistance.txt, and
-gate_resistance_before.txt for the 8 to 10 um fingers of commit 99e227b). The two-tone record
-is still the one of commit 99e227b: it was not rerun on this revision.
+gate_resistance_before.txt for the 8 to 10 um fingers of commit 99e227b), and S11 with the
+external choke 5% off its value (doc/records/choke_tolerance.txt). On the extracted core, whose
+circuit has not changed since commit cc4168b, the two-tone record reads IIP3 -11.8 dBm at tt on transistors, against -11.0 dBm
+from the model; the 30 samples at ss_hot read NF 4.18 to 4.30 dB; the gate resistances move NF
+at code 8 by 0.03 dB at tt and ss_hot; the match holds -8.20 dB at worst at codes 0 and 15, where
+NF reaches 4.70 dB at ff_hot and 4.88 dB at ss_hot at code 0, a code that no corner or sample
+ships; and with the choke at 22.8 or 25.2 nH S11 reads -8.22 dB at worst (ss_hot, 25.2 nH).
 
 The layout of lna_core is drawn by `layout/lna_core.tcl` with the kit's Magic device generators,
 1530 by 298 um since the RF fingers were narrowed for gate resistance (a compact redraw is
