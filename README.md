@@ -37,60 +37,72 @@ the wake-up and power-down behaviour and the model. Its tables and plots are sti
 of commit 2d8ac19, before the revision below, and are rebuilt with the next revision of the
 model.
 
-The figures below are from the clean-clone CI run of commit fd9e1bc (`signoff run
-signoff/dunwakelna.toml`, lna_core extracted, lna_bias and the logic from their schematics),
-worst corner first:
+The figures below are from the clean-clone CI run of commit eab6754 (`signoff run
+signoff/dunwakelna.toml` in `.ci/run`, lna_core extracted, lna_bias and the logic from their
+schematics, which is why signoff prints "on the schematic"), worst corner first, each at the code
+that the production trim picks:
 
 | Row | Figure | Limit |
 |---|---|---|
-| gain_min | 10.35 dB at ss_cold | at least 10 dB |
-| nf_max | 4.59 dB at ss_hot (pending) | at most 4.5 dB |
-| gain_trimmed | 11.91 to 12.55 dB | 11 to 13 dB |
-| gain_trimmed_high_supply_hot | 12.97 dB at ss_hot, 1.98 V | 11 to 13 dB |
-| wakeup | 614 ns at ss_cold | at most 1000 ns |
+| gain_min | 10.97 dB at ss_cold | at least 10 dB |
+| nf_max | 4.25 dB at ss_hot | at most 4.5 dB |
+| s11_max | -8.36 dB at ss_hot | at most -8 dB |
+| gain_trimmed | 12.29 to 12.53 dB | 11 to 13 dB |
+| gain_trimmed_high_supply_hot | 12.74 dB at ss_hot, 1.98 V | 11 to 13 dB |
+| nf_low_supply_hot | 3.82 dB at ff_hot, 1.62 V | at most 4.5 dB |
+| wakeup | 441 ns at ss_cold | at most 1000 ns |
 | pd_current | 0.19 uA at ff_hot | at most 5 uA |
-| power | 18.96 mW at tt | at most 20 mW |
-| stability_k | 57.6 at ss_cold | above 1 |
-| model_agreement | 0.051 dB | at most 0.5 dB |
-| headroom_vds_margin | 100 mV at ff_hot, 1.62 V | at least 50 mV |
-| nf_mismatch, gain_mismatch | 3.91 dB, 10.95 dB over 30 samples at tt | 4.5 dB, 10 dB |
+| power | 19.29 mW at tt (code 9) | at most 20 mW |
+| stability_k | 58.2 at ff_cold | above 1 |
+| model_agreement | 0.079 dB at ss_hot | at most 0.5 dB |
+| nf_mismatch, gain_mismatch | 3.51 dB, 11.20 dB over 30 samples at tt | 4.5 dB, 10 dB |
+| s11_trim_ends | -8.20 dB at ss_hot, code 0 | at most -8 dB |
+| headroom_vds_margin | 151.5 mV at ff_hot, 1.62 V | at least 50 mV |
+| loop_phase_margin | 67.8 degrees at ff_cold | at least 45 degrees |
+| bias_loop_phase_margin | 78.6 degrees at ff_hot | at least 45 degrees |
+| bias_iref_supply, bias_m2_supply | 0.61%, 1.06% at ss_cold | at most 2% |
+| gain_supply | 0.353 dB at ss_cold (pending) | at most 0.3 dB |
 
-That run missed s11_max (-7.84 dB at 1 GHz at ss_cold) and loop_phase_margin (31.5 to 40.3
-degrees). The choke then went to 24 nH, after which `signoff sim signoff/dunwakelna.toml sp` on
-the extracted core at the five corners read S11 -8.08 dB at worst. A larger CCO (10.8 pF) gave
-the loop 55 to 64 degrees but slowed the wake-up past its run at ss_cold and ss_hot, so it was
-taken back and loop_phase_margin stands pending. The whole CI was not rerun after these changes
-before this text was written.
-
-NF at ss_hot stands in `signoff/pending` with three recorded attempts: the narrow RF fingers
-that take the gate resistance out (gm Rg at most 0.045, doc/records/gate_resistance.txt) add
-wiring capacitance on the long device row, and the extraction holds no gate resistance, so the
-wider fingers of the previous design looked better in simulation (4.38 dB) while their estimated
-gate resistance put them at 4.98 dB. The stretch rows for NF (3.5 dB), power (10 mW) and IIP3
-(-10 dBm, from the model) are missed, with no attempt aimed at them. The pending list also holds
-the misses of the crossings record, the redraw of the core, the layout of lna_bias, the model
-from block runs and the rebuilt datasheet.
+The trim ships code 9 at tt, 6 on slow and 12 on fast silicon. gain_supply, a row of our own on
+the gain's change from 1.62 to 1.98 V at code 8, stands in `signoff/pending` with three recorded
+attempts: the bias holds IREF and M2's current, but the trim DAC's tail units and the nodes X and
+Y follow VDD. The pending list also holds the fast die's pick one code below the nearest (the
+search record below), the stretch rows for NF (3.5 dB), power (10 mW) and IIP3 (-10 dBm, from
+the model), which are missed with no attempt aimed at them, the redraw of the core, the layout
+of lna_bias, the model from block runs and the rebuilt datasheet.
 
 `make records` reruns the runs too long for CI into `doc/records/`: the trim ends at the five
 corners, every bench at the twelve crossings that no corner holds (doc/records/crossings.toml),
 the mismatch rows at ss_hot, the two-tone intermodulation at tt, the search over all 16 codes
-against which the production trim is checked, and the NF with the estimated poly gate
-resistances in series with the RF fingers (doc/records/gate_resistance.txt, and
-gate_resistance_before.txt for the 8 to 10 um fingers of commit 99e227b), and S11 with the
-external choke 5% off its value (doc/records/choke_tolerance.txt). On the extracted core, whose
-circuit has not changed since commit cc4168b, the two-tone record reads IIP3 -11.8 dBm at tt on transistors, against -11.0 dBm
-from the model; the 30 samples at ss_hot read NF 4.18 to 4.30 dB; the gate resistances move NF
-at code 8 by 0.03 dB at tt and ss_hot; the match holds -8.20 dB at worst at codes 0 and 15, where
-NF reaches 4.70 dB at ff_hot and 4.88 dB at ss_hot at code 0, a code that no corner or sample
-ships; and with the choke at 22.8 or 25.2 nH S11 reads -8.22 dB at worst (ss_hot, 25.2 nH).
+against which the production trim is checked, the NF with the estimated poly gate resistances in
+series with the RF fingers (doc/records/gate_resistance.txt, and gate_resistance_before.txt for
+the 8 to 10 um fingers of commit 99e227b), and S11 with the external choke 5% off its value
+(doc/records/choke_tolerance.txt). Each was rerun on the extracted core, whose circuit has not
+changed since commit cc4168b:
+
+- crossings (commit ca0d3e3): every binding row is met at all twelve (NF 4.20 dB, S11 -8.44 dB,
+  gain_min 10.82 dB, trimmed gain 12.09 to 12.84 dB, wake-up 461 ns at worst, headroom margin
+  89.7 mV, loop margins 65 and 79 degrees); gain_supply reads up to 0.39 dB (fast devices, high
+  resistors and capacitors, -40 C), and supply power, a row the specification states at typical
+  only, reads up to 30.4 mW (slow devices, low resistors and capacitors, 85 C, 1.98 V);
+- mismatch at ss_hot: NF 4.18 to 4.30 dB and gain at least 10.89 dB over 30 samples, codes 3
+  to 10;
+- trim ends: S11 -8.20 dB at worst at codes 0 and 15, while NF at code 0, a code that no corner
+  or sample ships, reaches 4.70 dB at ff_hot and 4.88 dB at ss_hot;
+- search over every code (commit 5e60996): at the tester's 27 C and 1.8 V the routine's code is
+  the nearest one on the typical and slow dies, and one code low on the fast die (0.17 dB under
+  the 12.45 dB target, where code 13 lands 0.02 dB over it; pending);
+- two-tone at tt: IIP3 -11.8 dBm on transistors, against -11.0 dBm from the model;
+- gate resistance: 0.03 dB of NF at code 8 at tt and ss_hot;
+- choke at 22.8 and 25.2 nH: S11 -8.22 dB at worst (ss_hot, 25.2 nH).
 
 The layout of lna_core is drawn by `layout/lna_core.tcl` with the kit's Magic device generators,
-1530 by 298 um since the RF fingers were narrowed for gate resistance (a compact redraw is
+1551 by 307 um since the RF fingers were narrowed for gate resistance (a compact redraw is
 pending). `signoff run signoff/lna_core.toml` checks its DRC in KLayout and Magic, its LVS
 against the blocks' netlists, a gain row on the extracted core at the five corners, and two
-planted faults. The macro's configuration plants two more, RL1 drawn ten times short (caught by
-row nf_low_supply_hot, because row nf_max itself stands in the pending list) and the trim code
-not gated by the enable in lna_ctrl (caught by row logic_bench).
+planted faults. The macro's configuration plants two more, RL1 drawn ten times short (the
+production trim rejects that die, so it is caught by row headroom_gain, the gain at the fixed
+code 15) and the trim code not gated by the enable in lna_ctrl (caught by row logic_bench).
 
 ## Sign-off
 
