@@ -421,3 +421,11 @@ Wake-up run shortened to 1.2 us
    100 ns was 2.17% off its operating point, past the bench's 2%, though the gain had held within
    1 dB since 440 ns (signoff sim of the wakeup bench, extracted core, commit 03bcd64). The bias
    still settles slowly there after the gain has. Fix: the run is 1.5 us again, at the 50 ps step.
+
+Planted RL1 fault not read by its row
+   With RL1 drawn ten times short the production trim now rejects the die (the tester's 0.9 GHz
+   gain of 8.91 dB leaves no code in the 11 to 13 dB window at ff_hot and 1.62 V), so the trim
+   bench ends in an error and row nf_low_supply_hot gave no figure to go from pass to fail (CI run
+   of commit eab6754, faults 1 of 2). Fix: the fault names row headroom_gain, the gain at the
+   fixed code 15, which reads 9.15 dB with the fault against 11.52 dB without it (signoff sim of
+   the headroom bench at ff_hot on a patched copy; faults 2 of 2 in the CI run of 0ddb7ef).

@@ -37,10 +37,10 @@ the wake-up and power-down behaviour and the model. Its tables and plots are sti
 of commit 2d8ac19, before the revision below, and are rebuilt with the next revision of the
 model.
 
-The figures below are from the clean-clone CI run of commit eab6754 (`signoff run
+The figures below are from the clean-clone CI run of commit 0ddb7ef (`signoff run
 signoff/dunwakelna.toml` in `.ci/run`, lna_core extracted, lna_bias and the logic from their
-schematics, which is why signoff prints "on the schematic"), worst corner first, each at the code
-that the production trim picks:
+schematics, which is why signoff prints "on the schematic"; the run of eab6754 gave the same
+figures), worst corner first, each at the code that the production trim picks:
 
 | Row | Figure | Limit |
 |---|---|---|
@@ -139,9 +139,10 @@ packages and builds the netlists first.
 `lna_ctrl` with Yosys onto sky130_fd_sc_hd, then converts the gate netlist into
 `build/logic/lna_ctrl.spice`. CI
 (`.ci/run`) builds, runs `make check` and then `signoff run` on each configuration in `signoff/`.
-The CI run of commit fd9e1bc, in a clean clone with an empty HOME on 8 cores shared with a
-record run, ended after about 52 minutes at the macro's sign-off with SIGNOFF FAIL on s11_max
-and loop_phase_margin, before the drawn core's configuration ran.
+The CI run of commit 0ddb7ef, in a clean clone with an empty HOME on 8 cores, took 1048 s of
+wall time: 337 tests passed and 2 listed misses failed as expected (the fast die's trim pick),
+the macro's sign-off ended SIGNOFF OPEN (spec 785 s, the one failed row, gain_supply, is in
+`signoff/pending`; faults 2 of 2 caught) and the drawn core's SIGNOFF PASS.
 
 The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog,
 Verilator, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under
