@@ -14,6 +14,13 @@ def nearest(gains, target):
     return min(trim.CODES, key=lambda code: (abs(gains[code] - target), code))
 
 
+def half_step(gains, code, target):
+    """Half the die's own step from code to its neighbour on the other side of target."""
+    neighbour = code + 1 if gains[code] < target else code - 1
+    neighbour = min(max(neighbour, trim.CODES[0]), trim.CODES[-1])
+    return abs(gains[neighbour] - gains[code]) / 2
+
+
 def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
 
@@ -21,16 +28,12 @@ def main(argv=None):
     at_tester = trim.code_sweep(folder, "search_tester", trim.CODES)
     at_corner = trim.code_sweep(folder, "search_corner", trim.CODES, conditions="")
     best = nearest(at_tester, trim.TARGET_DB)
-    # half the die's own step between the nearest code and its neighbour toward the routine's side
-    neighbour = best + 1 if at_tester[best] < trim.TARGET_DB else best - 1
-    neighbour = min(max(neighbour, 0), 15)
-    half_step = abs(at_tester[neighbour] - at_tester[best]) / 2
 
     print(f"routine_code = {routine}")
     print(f"nearest_code = {best}")
     print(f"routine_error_db = {at_tester[routine] - trim.TARGET_DB:.4f}")
     print(f"nearest_error_db = {at_tester[best] - trim.TARGET_DB:.4f}")
-    print(f"half_step_db = {half_step:.4f}")
+    print(f"half_step_db = {half_step(at_tester, best, trim.TARGET_DB):.4f}")
     print(f"corner_trimmed_db = {at_corner[routine]:.4f}")
     print(f"tester_current_ma = {tester['current_ma']:.4f}")
     print(f"tester_gain_db = {tester['gain_db']:.4f}")

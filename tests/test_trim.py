@@ -9,6 +9,7 @@ import pytest
 from dunwakelna.data import MeasurementError
 from dunwakelna.deck import values
 from dunwakelna.trim import tester_model as read_table
+from dunwakelna.trim_search import half_step, nearest
 from dunwakelna.trim import (CURRENT_WINDOW, GAIN_WINDOW_DB, TARGET_DB, WINDOW_TYPICAL_MA, WINDOW_TYPICAL_TOLERANCE, TrimError, TrimModel, measured, mismatch_sample,
                              pick_code, table_differences, typical_header, typical_model,
                              typical_section, typical_sweep, with_choke)
@@ -255,12 +256,9 @@ def test_the_routine_lands_within_half_a_step_of_the_nearest_code(corner):
     gains = die["tester_mid_db"]
     assert len(gains) == 16
     code = pick_code(die["current_ma"], die["gain_test_db"], typical)
-    nearest = min(range(16), key=lambda c: abs(gains[c] - TARGET_DB))
-    # half the die's step from the nearest code to its neighbour on the target's far side, as the
-    # search record prints it (half_step_db)
-    neighbour = min(max(nearest + 1 if gains[nearest] < TARGET_DB else nearest - 1, 0), 15)
-    half_step = abs(gains[neighbour] - gains[nearest]) / 2
-    assert abs(gains[code] - TARGET_DB) <= abs(gains[nearest] - TARGET_DB) + half_step
+    best = nearest(gains, TARGET_DB)
+    step = half_step(gains, best, TARGET_DB)
+    assert abs(gains[code] - TARGET_DB) <= abs(gains[best] - TARGET_DB) + step
 
 
 def test_the_extreme_mismatch_samples_pass_the_current_window():
