@@ -411,9 +411,15 @@ Fast die trimmed one code low
    0.095 dB. The routine moves the die's 0.9 GHz gain to mid-band by the typical table's
    difference, 0.74 dB, but the fast die falls only 0.60 dB from mid-band to 0.9 GHz and the slow
    die 0.87 dB, so the fast die is read 0.11 dB high. The trimmed gain stays inside its window
-   (12.33 dB at ff_hot, 12.50 dB at ff_cold). Not fixed: it stands in the pending list, and a
-   test keeps the two fast corners as a listed miss. The tester measures the gain at 0.9 GHz as
-   the specification has it; a roll-off that follows the corner less is the lever.
+   (12.33 dB at ff_hot, 12.50 dB at ff_cold). Runs of the typical design with one corner part
+   at a time (scratch runs at the tester's conditions) put the cause in the resistors: low
+   resistors alone took the roll-off to 0.58 dB and the current to 1.21 times typical, fast
+   devices alone to 0.77 dB and 0.97 times. Fix: the tester's table adds two runs of the typical
+   design at code 8 with every res_high_po resistor moved by -10% and +10% (current 12.02 and
+   9.49 mA, roll-off 0.63 and 0.84 dB), and the routine reads the die's roll-off along its
+   measured current through them. The search record of the fixed routine reads 0.599 dB against
+   the fast die's own 0.604 dB and 0.854 against the slow die's 0.874 dB, and picks the nearest
+   code at all five corners (code 13 on the fast die, 0.019 dB over the target).
 
 Wake-up run shortened to 1.2 us
    To bring CI under 30 minutes the wake-up transient was cut from 1.5 us to 1.2 us at a 50 ps

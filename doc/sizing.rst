@@ -115,14 +115,20 @@ the range keeps steps near 0.2 dB where gm3 grows past GY' and T3 alone would gi
 
 The typical table (``dunwakelna/typical.txt``, extracted core) steps 0.38 dB from code 0 to 1,
 0.25 dB from 4 to 5 and 0.18 to 0.23 dB from code 5 up. The production trim ships code 9 at tt,
-6 on slow and 12 on fast silicon, and codes 5 to 13 over 30 mismatch samples at tt (trim bench,
-commit b1bae17), and codes 3 to 10 over 30 samples at ss_hot (doc/records/mismatch_ss_hot.txt).
-RD is 39 ohm so that the typical die ships near code 8 at the target of 12.45 dB. The search over
-every code at the tester's 27 C and 1.8 V (doc/records/trim_search.txt, commit 5e60996) finds
-the routine's code the nearest one on the typical and slow dies, within 0.08 and 0.11 dB of the
-target, but one code low on the fast die (0.17 dB under, where code 13 lands 0.02 dB over): the
-fast die falls 0.60 dB from mid-band to 0.9 GHz against the typical table's 0.74 dB. That miss
-stands in the pending list. T3 at code 15 carries 144 units against 171 before, so the tail units keep more
+6 on slow and 13 on fast silicon, and codes 5 to 13 over 30 mismatch samples at tt (trim bench,
+commit b1bae17, before the routine read the roll-off from the current), and codes 3 to 9 over
+30 samples at ss_hot (doc/records/mismatch_ss_hot.txt).
+RD is 39 ohm so that the typical die ships near code 8 at the target of 12.45 dB. The gain falls
+0.74 dB from mid-band to 0.9 GHz on the typical die, 0.60 dB on fast devices with low resistors
+and 0.87 dB on slow devices with high resistors, mostly through the resistors (RD and the bias
+current that the beta multiplier sets), so the routine reads the die's roll-off along its
+measured current from the typical design run with its res_high_po resistors 10% low and 10%
+high. The search over every code at the tester's 27 C and 1.8 V (doc/records/trim_search.txt)
+then finds the routine's code the nearest one at all five corners, within 0.08, 0.11 and
+0.02 dB of the target on the typical, slow and fast dies. A die whose current moves for another
+reason is read with the resistors' slope: with only the beta multiplier's resistor 11% short
+(a scratch run at tt) the current rose 12.9% and the roll-off fell 0.035 dB, where the routine
+reads 0.10 dB, so such a die is placed about 0.07 dB low. T3 at code 15 carries 144 units against 171 before, so the tail units keep more
 headroom at 1.62 V with fast devices at 85 C.
 
 Replica loop

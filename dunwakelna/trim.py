@@ -37,6 +37,18 @@ WINDOW_TYPICAL_MA = 10.609  # the typical current that the window was sized from
 WINDOW_TYPICAL_TOLERANCE = 0.02  # relative
 GAIN_WINDOW_DB = (11.0, 13.0)
 
+# MOVED RESISTORS
+# The typical model is run again at the test code with every res_high_po resistor, body and heads
+# alike, moved by each factor, and the tester reads the die's roll-off from mid-band to 0.9 GHz
+# along its measured current through these runs (rolloff_db). Without them the fast die was read
+# 0.11 dB high and trimmed one code low (doc/failures.rst, "Fast die trimmed one code low"). They
+# are runs of the typical model with one kit parameter moved, not of a die's corner: 10% is a step
+# of the sensitivity, inside the kit's own resistor corners of about 14%.
+SHEET_FACTORS = (0.9, 1.1)
+SHEET_CURRENT_SPACING = 0.02  # relative: each moved run must move the current at least this much
+RESISTOR_PARAMETERS = "parameters_res_nom.spice"  # the tt section's resistor file
+MOVED_PARAMETERS = ("sw_sky130_fd_pr__res_high_po_rs", "sw_poly_head_res")
+
 KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"  # under $PDK_ROOT
 TYPICAL_SECTION = "tt"
 TYPICAL_CORNER = "tt"  # the configuration's corner at the tester's conditions
@@ -52,19 +64,38 @@ class TrimModel:
     gain_mid_db: dict   # code -> gain at mid-band
     gain_test_db: float  # gain at the test frequency and the test code
     current_ma: float    # supply current at the test code
+    sheet_rolloff: tuple  # (current_ma, roll-off in dB) at the test code with the resistors moved
 
 
-def code_estimates(gain_db, trim_model):
-    """Mid-band gain of each code: the measured 0.9 GHz gain stepped by the model's differences."""
-    return {code: gain_db + trim_model.gain_mid_db[code] - trim_model.gain_test_db for code in CODES}
+def rolloff_db(current_ma, trim_model):
+    """The fall from mid-band to the test frequency at the test code, for a die drawing current_ma.
+
+    The resistor sheet sets most of the die's current through the beta multiplier, and RD with it
+    the output poles, so the roll-off is read along the current: piecewise linear through the
+    typical design and its moved-resistor runs, and straight on past the outer ones.
+    """
+    points = sorted([(trim_model.current_ma, trim_model.gain_mid_db[TEST_CODE] - trim_model.gain_test_db),
+                     *trim_model.sheet_rolloff])
+    inner = [index for index in range(1, len(points) - 1) if current_ma >= points[index][0]]
+    index = inner[-1] if inner else 0
+    (low_ma, low_db), (high_ma, high_db) = points[index], points[index + 1]
+    return low_db + (high_db - low_db) * (current_ma - low_ma) / (high_ma - low_ma)
+
+
+def code_estimates(gain_db, current_ma, trim_model):
+    """Mid-band gain of each code: the measured 0.9 GHz gain moved to mid-band by the roll-off
+    that the measured current reads, then stepped by the model's differences from the test code."""
+    mid_db = gain_db + rolloff_db(current_ma, trim_model)
+    return {code: mid_db + trim_model.gain_mid_db[code] - trim_model.gain_mid_db[TEST_CODE] for code in CODES}
 
 
 def pick_code(current_ma, gain_db, trim_model, target=TARGET_DB):
     """The code whose mid-band gain, as the model steps it from the measured one, lies nearest target.
 
-    The measured 0.9 GHz gain at the test code is moved to mid-band and to each code by the
-    model's differences, so the die's own gain sets the level and the model only the steps. Of two
-    codes as near, the lower is taken.
+    The measured 0.9 GHz gain at the test code is moved to mid-band by the roll-off that the
+    typical model gives at the measured current (rolloff_db), and to each code by the model's
+    differences, so the die's own gain sets the level and the model only the roll-off and the
+    steps. Of two codes as near, the lower is taken.
     """
     for label, value in (("supply current", current_ma), ("0.9 GHz gain", gain_db)):
         if not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -72,15 +103,24 @@ def pick_code(current_ma, gain_db, trim_model, target=TARGET_DB):
     table = trim_model.gain_mid_db
     if sorted(table) != list(CODES):
         raise TrimError(f"the model gives codes {sorted(table)}, not 0 to 15")
-    if not all(math.isfinite(value) for value in list(table.values()) + [trim_model.gain_test_db, trim_model.current_ma]):
+    points = trim_model.sheet_rolloff
+    if len(points) != len(SHEET_FACTORS) or any(len(point) != 2 for point in points):
+        raise TrimError(f"the model holds {len(points)} moved-resistor points, not {len(SHEET_FACTORS)} pairs")
+    sheet = [value for point in points for value in point]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value)
+               for value in list(table.values()) + [trim_model.gain_test_db, trim_model.current_ma] + sheet):
         raise TrimError("the model holds a figure that is not a number")
     if not trim_model.current_ma > 0:
         raise TrimError(f"the model's supply current is {trim_model.current_ma} mA")
+    currents = sorted([trim_model.current_ma] + [point[0] for point in points])
+    if any(high <= low * (1 + SHEET_CURRENT_SPACING) for low, high in zip(currents, currents[1:])):
+        raise TrimError(f"the model's currents {', '.join(f'{value:.3f}' for value in currents)} mA "
+                        "do not spread with its resistors")
     low, high = CURRENT_WINDOW
     if not low <= current_ma / trim_model.current_ma <= high:
         raise TrimError(f"supply current {current_ma:.3f} mA is outside {low:.2f} to {high:.2f} times "
                         f"the typical {trim_model.current_ma:.3f} mA")
-    estimate = code_estimates(gain_db, trim_model)
+    estimate = code_estimates(gain_db, current_ma, trim_model)
     code = min(CODES, key=lambda code: (abs(estimate[code] - target), code))
     low, high = GAIN_WINDOW_DB
     if not low <= estimate[code] <= high:
@@ -220,15 +260,42 @@ def typical_section(library_text, base):
     return lines
 
 
-def typical_header(folder):
-    """The tester's model header in folder: tt, no mismatch, 27 C and 1.8 V."""
+def sheet_tag(factor):
+    return f"sheet{round(factor * 100)}"
+
+
+def moved_resistors(text, factor):
+    """The kit's resistor parameter file with the nominal of each of MOVED_PARAMETERS times factor."""
+    for name in MOVED_PARAMETERS:
+        pattern = rf"(?m)^(\.param\s+{name}\s*=\s*\{{)([0-9.]+(?:[eE][-+]?[0-9]+)?)(\s*\+\s*corner_factor\b)"
+        text, count = re.subn(pattern, lambda found: f"{found[1]}{float(found[2]) * factor:.6g}{found[3]}", text)
+        if count != 1:
+            raise TrimError(f"the kit's {RESISTOR_PARAMETERS} sets {name} {count} times, not once")
+    return text
+
+
+def typical_header(folder, factor=1.0):
+    """The tester's model header in folder: tt, no mismatch, 27 C and 1.8 V, with the res_high_po
+    resistors moved by factor where it is not 1."""
     if not os.environ.get("PDK_ROOT"):
         raise TrimError("PDK_ROOT is not set")
     library = Path(os.environ["PDK_ROOT"], KIT_LIBRARY)
     if not library.is_file():
         raise TrimError(f"the kit library {library} is missing")
     lines = typical_section(library.read_text(), library.parent)
-    header = Path(folder) / "typical_header.spice"
+    name = "typical_header.spice"
+    if factor != 1.0:
+        found = [index for index, line in enumerate(lines)
+                 if line.startswith(".include") and Path(line.split(None, 1)[1].strip('"')).name == RESISTOR_PARAMETERS]
+        if len(found) != 1:
+            raise TrimError(f"the section {TYPICAL_SECTION} includes {RESISTOR_PARAMETERS} {len(found)} times, not once")
+        kit_file = Path(lines[found[0]].split(None, 1)[1].strip('"'))
+        moved = Path(folder) / f"parameters_res_{sheet_tag(factor)}.spice"
+        moved.write_text(f"* {kit_file} with {', '.join(MOVED_PARAMETERS)} times {factor}\n"
+                         + moved_resistors(kit_file.read_text(), factor))
+        lines[found[0]] = f'.include "{moved.resolve()}"'
+        name = f"typical_header_{sheet_tag(factor)}.spice"
+    header = Path(folder) / name
     header.write_text("\n".join([f"* {TYPICAL_SECTION} from {library}", *lines, TESTER_CONDITIONS, ""]))
     return header
 
@@ -237,7 +304,9 @@ def typical_header(folder):
 # test frequency at its end, and one operating point gives both. The supply current takes an
 # operating point of its own at the test code.
 SWEEP_START = 2 * MID_BAND - TEST_FREQUENCY
-TYPICAL_NAMES = [f"code{code}_db" for code in CODES] + ["test_db", "current_ma", "mid_hz", "test_hz"]
+TYPICAL_NAMES = ([f"code{code}_db" for code in CODES] + ["test_db", "current_ma", "mid_hz", "test_hz"]
+                 + [f"{sheet_tag(factor)}_{name}" for factor in SHEET_FACTORS for name in ("current_ma", "rolloff_db")])
+TYPICAL_RUNS = ["typical"] + [f"typical_{sheet_tag(factor)}" for factor in SHEET_FACTORS]  # their logs make the table
 FREQUENCY_TOLERANCE = 1e-6  # relative
 
 
@@ -255,6 +324,17 @@ def typical_sweep():
                       "let test_hz = real(frequency[2])", 'echo "typical test_hz $&test_hz"']
         lines.append("destroy all")
     return "\n".join([*lines, ".endc", ""])
+
+
+def sheet_sweep(factor):
+    """Current and roll-off from mid-band to the test frequency at the test code, under the header
+    of typical_header(folder, factor)."""
+    tag = sheet_tag(factor)
+    return "\n".join([".control", "set num_threads=1", f"alterparam code = {TEST_CODE}", "reset", "op",
+                      "let current = -i(vdd) * 1000", f'echo "typical {tag}_current_ma $&current"', "destroy all",
+                      f"ac lin 3 {SWEEP_START:.6g} {TEST_FREQUENCY:.6g}", "let gain = db(2*(v(outp)-v(outn)))",
+                      "let roll = gain[1] - gain[2]", f'echo "typical {tag}_rolloff_db $&roll"', "destroy all",
+                      ".endc", ""])
 
 
 def typical_model(text):
@@ -281,7 +361,9 @@ def typical_model(text):
         if abs(found[name] / frequency - 1) > FREQUENCY_TOLERANCE:
             raise TrimError(f"the typical sweep put {name} at {found[name]:g} Hz, not {frequency:g} Hz")
     return TrimModel(gain_mid_db={code: found[f"code{code}_db"] for code in CODES}, gain_test_db=found["test_db"],
-                     current_ma=found["current_ma"])
+                     current_ma=found["current_ma"],
+                     sheet_rolloff=tuple((found[f"{sheet_tag(factor)}_current_ma"], found[f"{sheet_tag(factor)}_rolloff_db"])
+                                         for factor in SHEET_FACTORS))
 
 
 # The tester holds the typical table as a file, made by `make typical` from the sweep below.
@@ -301,8 +383,12 @@ def tester_model(path=TYPICAL_TABLE):
 
 
 def typical_run(folder):
-    """The sweep of the design under the kit's tt section, as ngspice printed it."""
-    return simulate(folder, "typical", typical_sweep(), header=typical_header(folder))
+    """The sweep of the design under the kit's tt section and the moved-resistor runs, as ngspice
+    printed them (the logs of TYPICAL_RUNS)."""
+    text = simulate(folder, "typical", typical_sweep(), header=typical_header(folder))
+    for factor in SHEET_FACTORS:
+        text += simulate(folder, f"typical_{sheet_tag(factor)}", sheet_sweep(factor), header=typical_header(folder, factor))
+    return text
 
 
 def table_differences(table, fresh):
@@ -313,6 +399,11 @@ def table_differences(table, fresh):
         moved.append(f"test gain: {table.gain_test_db:.3f} against {fresh.gain_test_db:.3f} dB")
     if abs(table.current_ma / fresh.current_ma - 1) > TABLE_TOLERANCE_CURRENT:
         moved.append(f"current: {table.current_ma:.3f} against {fresh.current_ma:.3f} mA")
+    for factor, (table_ma, table_db), (fresh_ma, fresh_db) in zip(SHEET_FACTORS, table.sheet_rolloff, fresh.sheet_rolloff):
+        if abs(table_ma / fresh_ma - 1) > TABLE_TOLERANCE_CURRENT:
+            moved.append(f"current with resistors times {factor}: {table_ma:.3f} against {fresh_ma:.3f} mA")
+        if abs(table_db - fresh_db) > TABLE_TOLERANCE_DB:
+            moved.append(f"roll-off with resistors times {factor}: {table_db:.3f} against {fresh_db:.3f} dB")
     return moved
 
 
@@ -383,7 +474,7 @@ def main(argv=None):
         "tester_current_ma": tester["current_ma"],
         "tester_gain_db": tester["gain_db"],
         "typical_current_ma": trim_model.current_ma,
-        "model_code_estimate_db": code_estimates(tester["gain_db"], trim_model)[code],
+        "model_code_estimate_db": code_estimates(tester["gain_db"], tester["current_ma"], trim_model)[code],
         "gain_trimmed_db": check["gain_mid"],
         "gain_min_db": check["gain_min"],
         "nf_max_db": nf,

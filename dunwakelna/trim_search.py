@@ -39,6 +39,11 @@ def main(argv=None):
     print(f"tester_gain_db = {tester['gain_db']:.4f}")
     print(f"typical_current_ma = {typical.current_ma:.4f}")
     print(f"typical_test_db = {typical.gain_test_db:.4f}")
+    for factor, (current_ma, roll_db) in zip(trim.SHEET_FACTORS, typical.sheet_rolloff):
+        print(f"typical_{trim.sheet_tag(factor)}_current_ma = {current_ma:.4f}")
+        print(f"typical_{trim.sheet_tag(factor)}_rolloff_db = {roll_db:.4f}")
+    print(f"routine_rolloff_db = {trim.rolloff_db(tester['current_ma'], typical):.4f}")
+    print(f"tester_rolloff_db = {at_tester[trim.TEST_CODE] - tester['gain_db']:.4f}")
     for code in trim.CODES:
         print(f"typical_code{code}_db = {typical.gain_mid_db[code]:.4f}")
     for code in trim.CODES:

@@ -10,18 +10,23 @@ from dunwakelna.data import MeasurementError
 from dunwakelna.deck import values
 from dunwakelna.trim import tester_model as read_table
 from dunwakelna.trim_search import half_step, nearest
-from dunwakelna.trim import (CURRENT_WINDOW, GAIN_WINDOW_DB, TARGET_DB, WINDOW_TYPICAL_MA, WINDOW_TYPICAL_TOLERANCE, TrimError, TrimModel, measured, mismatch_sample,
-                             pick_code, table_differences, typical_header, typical_model,
-                             typical_section, typical_sweep, with_choke)
+from dunwakelna.trim import (CURRENT_WINDOW, GAIN_WINDOW_DB, SHEET_FACTORS, TARGET_DB, WINDOW_TYPICAL_MA, WINDOW_TYPICAL_TOLERANCE, TrimError, TrimModel, measured, mismatch_sample,
+                             moved_resistors, pick_code, rolloff_db, sheet_sweep, table_differences, typical_header,
+                             typical_model, typical_section, typical_sweep, with_choke)
 
 CASES = Path(__file__).resolve().parent / "cases"
+
+
+def level(current_ma, roll_db=0.5):
+    """Moved-resistor points that leave the roll-off at roll_db whatever the current."""
+    return ((current_ma * 1.1, roll_db), (current_ma * 0.9, roll_db))
 
 
 def rising(step_db=0.25, start_db=10.3, test_db=None, current_ma=9.0):
     gains = {code: start_db + step_db * code for code in range(16)}
     # the test frequency reads 0.5 dB under mid-band
     return TrimModel(gain_mid_db=gains, gain_test_db=gains[8] - 0.5 if test_db is None else test_db,
-                     current_ma=current_ma)
+                     current_ma=current_ma, sheet_rolloff=level(current_ma))
 
 
 # The model puts code 8 at 12.3 dB and the test frequency at 11.8 dB.
@@ -49,11 +54,86 @@ def test_a_tie_takes_the_lower_code():
 
 
 def test_unequal_misses_in_both_orders():
-    model = TrimModel(gain_mid_db={code: 8.0 for code in range(16)}, gain_test_db=7.5, current_ma=9.0)
+    model = TrimModel(gain_mid_db={code: 8.0 for code in range(16)}, gain_test_db=7.5, current_ma=9.0,
+                      sheet_rolloff=level(9.0))
     model.gain_mid_db[5], model.gain_mid_db[6] = 12.2, 12.5
     assert pick_code(9.0, 7.5, model, target=12.3) == 5
     model.gain_mid_db[5], model.gain_mid_db[6] = 12.5, 12.2
     assert pick_code(9.0, 7.5, model, target=12.3) == 6
+
+
+# ROLL-OFF READ FROM THE CURRENT
+# The typical design rolls off 0.7 dB from mid-band to 0.9 GHz at 10 mA, 0.8 dB at 9 mA and
+# 0.62 dB at 11 mA.
+
+def sloped():
+    gains = {code: 10.3 + 0.25 * code for code in range(16)}
+    return TrimModel(gain_mid_db=gains, gain_test_db=gains[8] - 0.7, current_ma=10.0,
+                     sheet_rolloff=((9.0, 0.8), (11.0, 0.62)))
+
+
+@pytest.mark.parametrize("current_ma, roll_db", [(10.0, 0.7), (9.0, 0.8), (11.0, 0.62), (10.5, 0.66), (9.5, 0.75),
+                                                 (12.0, 0.54), (8.0, 0.9)])
+def test_the_rolloff_is_read_along_the_current(current_ma, roll_db):
+    assert rolloff_db(current_ma, sloped()) == pytest.approx(roll_db, abs=1e-9)
+
+
+def test_the_points_may_come_in_either_order():
+    model = sloped()
+    model.sheet_rolloff = model.sheet_rolloff[::-1]
+    assert rolloff_db(10.5, model) == pytest.approx(0.66, abs=1e-9)
+
+
+def test_a_die_of_more_current_is_read_with_less_rolloff():
+    # at 11 mA a die that reads 11.5 dB at 0.9 GHz lies 0.62 dB under mid-band, so codes 8 and 9
+    # land at 12.12 and 12.37 dB and code 9 is nearer 12.29 dB; at the typical 10 mA the 0.7 dB
+    # puts them at 12.2 and 12.45 dB, and code 8 is nearer
+    assert pick_code(11.0, 11.5, sloped(), target=12.29) == 9
+    assert pick_code(10.0, 11.5, sloped(), target=12.29) == 8
+
+
+@pytest.mark.parametrize("points", [((9.0, 0.8),), ((9.0, 0.8), (11.0, 0.62), (12.0, 0.5)), ((9.0, 0.8), (11.0,)),
+                                    ((9.0, math.nan), (11.0, 0.62)), ((9.0, 0.8), (11.0, "0.62")),
+                                    ((9.9, 0.8), (11.0, 0.62)), ((9.0, 0.8), (9.0, 0.62)), ((10.0, 0.8), (11.0, 0.62))])
+def test_moved_resistor_points_that_cannot_be_read_fail(points):
+    model = sloped()
+    model.sheet_rolloff = points
+    with pytest.raises(TrimError, match="model"):
+        pick_code(10.0, 11.5, model, target=12.15)
+
+
+KIT_RESISTORS = """* kit resistor parameters
+.param sw_sky130_fd_pr__res_high_po_rs = {325.0+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.035,1)
+.param sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)
+.param sw_poly_head_res = {1.0+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.025,1)
+"""
+
+
+def test_the_moved_resistors_scale_the_body_and_the_heads_only():
+    moved = moved_resistors(KIT_RESISTORS, 0.9).splitlines()
+    assert moved[1].startswith(".param sw_sky130_fd_pr__res_high_po_rs = {292.5+corner_factor*0.0} + ")
+    assert moved[2] == KIT_RESISTORS.splitlines()[2]
+    assert moved[3].startswith(".param sw_poly_head_res = {0.9+corner_factor*0.0} + ")
+
+
+@pytest.mark.parametrize("text", [KIT_RESISTORS.replace("sw_poly_head_res", "sw_poly_head"),
+                                  KIT_RESISTORS + KIT_RESISTORS.splitlines()[1] + "\n",
+                                  KIT_RESISTORS.replace("{325.0+corner_factor", "{corner_factor")])
+def test_a_resistor_file_without_each_parameter_once_fails(text):
+    with pytest.raises(TrimError, match="times, not once"):
+        moved_resistors(text, 0.9)
+
+
+def test_the_moved_header_includes_the_moved_file_only(tmp_path):
+    nominal = typical_header(tmp_path).read_text().splitlines()
+    for factor in SHEET_FACTORS:
+        lines = typical_header(tmp_path, factor).read_text().splitlines()
+        changed = [(old, new) for old, new in zip(nominal, lines) if old != new]
+        assert len(lines) == len(nominal) and len(changed) == 1
+        old, new = changed[0]
+        assert old.endswith('parameters_res_nom.spice"')
+        moved = Path(new.split(None, 1)[1].strip('"'))
+        assert moved.parent == tmp_path.resolve() and f"{325.0 * factor:g}+corner_factor" in moved.read_text()
 
 
 # CURRENT WINDOW
@@ -225,7 +305,8 @@ def corner_figures():
     table = tomllib.loads((CASES / "trim_corners.toml").read_text())
     typical = table["typical"]
     model = TrimModel(gain_mid_db=dict(enumerate(typical["gain_mid_db"])), gain_test_db=typical["gain_test_db"],
-                      current_ma=typical["current_ma"])
+                      current_ma=typical["current_ma"],
+                      sheet_rolloff=tuple(zip(typical["sheet_current_ma"], typical["sheet_rolloff_db"])))
     return model, table["corner"]
 
 
@@ -241,15 +322,9 @@ def test_every_corner_is_trimmed_into_the_window_from_the_typical_table(corner):
 
 # The routine aims at TARGET_DB at the tester's 27 C and 1.8 V, so its code is judged there against
 # the code whose gain lies nearest the target: it may miss it by no more than half the die's own
-# step between the two. The fast corners are a listed miss: their roll-off from mid-band to
-# 0.9 GHz is 0.60 dB against the typical table's 0.74 dB, so the routine puts the die 0.11 dB
-# high and picks code 12, 0.17 dB under the target, where code 13 lands 0.02 dB over it.
-FAST_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the fast die's roll-off to 0.9 GHz is "
-                              "not the typical table's, and the routine picks one code low")
-
-
-@pytest.mark.parametrize("corner", ["tt", "ss_cold", pytest.param("ff_hot", marks=FAST_MISS), "ss_hot",
-                                    pytest.param("ff_cold", marks=FAST_MISS)])
+# step between the two. Before the routine read the roll-off from the current, the fast corners
+# failed here (code 12 against 13; doc/failures.rst, "Fast die trimmed one code low").
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold"])
 def test_the_routine_lands_within_half_a_step_of_the_nearest_code(corner):
     typical, dies = corner_figures()
     die = dies[corner]
@@ -273,12 +348,15 @@ def test_the_extreme_mismatch_samples_pass_the_current_window():
 # TYPICAL SWEEP
 # The reader takes the lines that the sweep echoes, each name exactly once.
 
-def typical_text(gains=None, test_db=12.5051, current_ma=10.5349, mid_hz=6.5e8, test_hz=9e8):
+def typical_text(gains=None, test_db=12.5051, current_ma=10.5349, mid_hz=6.5e8, test_hz=9e8,
+                 sheet=((11.7, 0.66), (9.6, 0.81))):
     gains = gains or {code: 10.0 + 0.25 * code for code in range(16)}
     lines = ["Circuit: * typical", "Doing analysis at TEMP = 27.000000"]
     lines += [f"typical code{code}_db {gain}" for code, gain in gains.items()]
     lines += [f"typical test_db {test_db}", f"typical current_ma {current_ma}", f"typical mid_hz {mid_hz}",
               f"typical test_hz {test_hz}"]
+    for tag, (sheet_ma, sheet_db) in zip(("sheet90", "sheet110"), sheet):
+        lines += [f"Circuit: * typical_{tag}", f"typical {tag}_current_ma {sheet_ma}", f"typical {tag}_rolloff_db {sheet_db}"]
     return "\n".join(lines) + "\n"
 
 
@@ -287,11 +365,13 @@ def test_a_known_table_is_read():
     model = typical_model(typical_text(gains))
     assert model.gain_mid_db == gains
     assert model.gain_test_db == 12.5051 and model.current_ma == 10.5349
+    assert model.sheet_rolloff == ((11.7, 0.66), (9.6, 0.81))
 
 
-def test_a_missing_code_fails():
-    text = "\n".join(line for line in typical_text().splitlines() if not line.startswith("typical code9_db "))
-    with pytest.raises(TrimError, match="code9_db"):
+@pytest.mark.parametrize("name", ["code9_db", "sheet90_current_ma", "sheet110_rolloff_db"])
+def test_a_missing_figure_fails(name):
+    text = "\n".join(line for line in typical_text().splitlines() if not line.startswith(f"typical {name} "))
+    with pytest.raises(TrimError, match=name):
         typical_model(text)
 
 
@@ -312,18 +392,28 @@ def test_a_sweep_off_its_frequencies_fails(mid_hz, test_hz):
         typical_model(typical_text(mid_hz=mid_hz, test_hz=test_hz))
 
 
-def test_the_sweep_reads_known_gains_in_ngspice(tmp_path):
-    # c+1 times a pole at mid-band: 3.01 dB down there, and 10 mA from 1.8 V into 180 ohm
-    deck = tmp_path / "typical_pole.cir"
-    deck.write_text((CASES / "typical_pole.cir").read_text().replace("@SWEEP@", typical_sweep()))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+def pole_run(folder, sweep):
+    deck = folder / "typical_pole.cir"
+    deck.write_text((CASES / "typical_pole.cir").read_text().replace("@SWEEP@", sweep))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
-    model = typical_model(done.stdout)
+    return done.stdout
+
+
+def test_the_sweeps_read_known_gains_in_ngspice(tmp_path):
+    # c+1 times a pole at mid-band: 3.01 dB down there, and 10 mA from 1.8 V into 180 ohm; the
+    # moved-resistor runs, which move no resistor of this circuit, read code 8 alone
+    text = pole_run(tmp_path, typical_sweep()) + "".join(pole_run(tmp_path, sheet_sweep(factor)) for factor in SHEET_FACTORS)
+    model = typical_model(text)
     for code in range(16):
         assert model.gain_mid_db[code] == pytest.approx(20 * math.log10(code + 1) - 10 * math.log10(2), abs=1e-3)
     pole = 10 * math.log10(1 + (0.9 / 0.65) ** 2)
     assert model.gain_test_db == pytest.approx(20 * math.log10(9) - pole, abs=1e-3)
     assert model.current_ma == pytest.approx(10.0, rel=1e-4)
+    assert len(model.sheet_rolloff) == len(SHEET_FACTORS)
+    for current_ma, roll_db in model.sheet_rolloff:
+        assert current_ma == pytest.approx(10.0, rel=1e-4)
+        assert roll_db == pytest.approx(pole - 10 * math.log10(2), abs=1e-3)
 
 
 # TYPICAL TABLE
@@ -370,6 +460,13 @@ def test_a_current_moved_one_percent_is_named(fresh_ma):
 def test_a_moved_test_gain_is_named():
     names = table_differences(typical_model(typical_text()), typical_model(typical_text(test_db=12.6)))
     assert names == ["test gain: 12.505 against 12.600 dB"]
+
+
+def test_a_moved_resistor_run_that_moved_is_named():
+    fresh = typical_model(typical_text(sheet=((11.7, 0.70), (9.8, 0.81))))
+    names = table_differences(typical_model(typical_text()), fresh)
+    assert names == ["roll-off with resistors times 0.9: 0.660 against 0.700 dB",
+                     "current with resistors times 1.1: 9.600 against 9.800 mA"]
 
 
 # CHOKE OF A RECORD

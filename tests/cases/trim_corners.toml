@@ -1,12 +1,15 @@
 # Figures of the production trim, typed in from
 #   signoff sim doc/records/trim_search.toml trim_search --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --samples 0 -j 4
-# by make records (doc/records/trim_search.txt; lna_core extracted at commit 5e60996, lna_bias and
-# the logic from their schematics). Replace every table from a new run of the same command when
-# the circuit changes.
+# by make records (doc/records/trim_search.txt; lna_core extracted, its circuit unchanged since
+# commit cc4168b, lna_bias and the logic from their schematics; the routine that reads the
+# roll-off from the current). Replace every table from a new run of the same command when the
+# circuit changes.
 #
 # [typical] is the typical table (tt, no mismatch, 27 C, 1.8 V) as trim_search prints it:
-# current_ma is typical_current_ma, gain_test_db is typical_test_db (0.9 GHz, code 8) and
-# gain_mid_db is typical_code0_db to typical_code15_db.
+# current_ma is typical_current_ma, gain_test_db is typical_test_db (0.9 GHz, code 8),
+# gain_mid_db is typical_code0_db to typical_code15_db, and sheet_current_ma and sheet_rolloff_db
+# are typical_sheet90_* and typical_sheet110_* (code 8, every res_high_po resistor times 0.9 and
+# 1.1).
 #
 # Each [corner.NAME] is one die on transistors. current_ma and gain_test_db are the tester's
 # (tester_current_ma, tester_gain_db at 27 C and 1.8 V), tester_mid_db is tester_code0_db to
@@ -18,6 +21,8 @@ current_ma = 10.6090
 gain_test_db = 11.5985
 gain_mid_db = [10.1297, 10.5083, 10.8443, 11.1463, 11.4212, 11.6736, 11.9077, 12.1270,
            12.3348, 12.5325, 12.7227, 12.9073, 13.0887, 13.2686, 13.4499, 13.6375]
+sheet_current_ma = [12.0249, 9.4877]
+sheet_rolloff_db = [0.6318, 0.8420]
 
 [corner.tt]
 current_ma = 10.6090

@@ -63,11 +63,10 @@ figures), worst corner first, each at the code that the production trim picks:
 | bias_iref_supply, bias_m2_supply | 0.61%, 1.06% at ss_cold | at most 2% |
 | gain_supply | 0.353 dB at ss_cold (pending) | at most 0.3 dB |
 
-The trim ships code 9 at tt, 6 on slow and 12 on fast silicon. gain_supply, a row of our own on
+The trim ships code 9 at tt, 6 on slow and 13 on fast silicon. gain_supply, a row of our own on
 the gain's change from 1.62 to 1.98 V at code 8, stands in `signoff/pending` with three recorded
 attempts: the bias holds IREF and M2's current, but the trim DAC's tail units and the nodes X and
-Y follow VDD. The pending list also holds the fast die's pick one code below the nearest (the
-search record below), the stretch rows for NF (3.5 dB), power (10 mW) and IIP3 (-10 dBm, from
+Y follow VDD. The pending list also holds the stretch rows for NF (3.5 dB), power (10 mW) and IIP3 (-10 dBm, from
 the model), which are missed with no attempt aimed at them, the redraw of the core, the layout
 of lna_bias, the model from block runs and the rebuilt datasheet.
 
@@ -80,18 +79,20 @@ the 8 to 10 um fingers of commit 99e227b), and S11 with the external choke 5% of
 (doc/records/choke_tolerance.txt). Each was rerun on the extracted core, whose circuit has not
 changed since commit cc4168b:
 
-- crossings (commit ca0d3e3): every binding row is met at all twelve (NF 4.20 dB, S11 -8.44 dB,
+- crossings (commit ca0d3e3, before the routine read the roll-off from the current, so the fast
+  crossings shipped one code lower than they would now; pending): every binding row is met at all twelve (NF 4.20 dB, S11 -8.44 dB,
   gain_min 10.82 dB, trimmed gain 12.09 to 12.84 dB, wake-up 461 ns at worst, headroom margin
   89.7 mV, loop margins 65 and 79 degrees); gain_supply reads up to 0.39 dB (fast devices, high
   resistors and capacitors, -40 C), and supply power, a row the specification states at typical
   only, reads up to 30.4 mW (slow devices, low resistors and capacitors, 85 C, 1.98 V);
-- mismatch at ss_hot: NF 4.18 to 4.30 dB and gain at least 10.89 dB over 30 samples, codes 3
-  to 10;
+- mismatch at ss_hot (the routine of this revision): NF 4.20 to 4.36 dB and gain at least
+  10.85 dB over 30 samples, codes 3 to 9;
 - trim ends: S11 -8.20 dB at worst at codes 0 and 15, while NF at code 0, a code that no corner
   or sample ships, reaches 4.70 dB at ff_hot and 4.88 dB at ss_hot;
-- search over every code (commit 5e60996): at the tester's 27 C and 1.8 V the routine's code is
-  the nearest one on the typical and slow dies, and one code low on the fast die (0.17 dB under
-  the 12.45 dB target, where code 13 lands 0.02 dB over it; pending);
+- search over every code (the routine of this revision): at the tester's 27 C and 1.8 V the
+  routine's code is the nearest one at all five corners (0.08, 0.11 and 0.02 dB from the
+  12.45 dB target on the typical, slow and fast dies), reading the fast die's roll-off from
+  mid-band to 0.9 GHz as 0.599 dB against its own 0.604 dB;
 - two-tone at tt: IIP3 -11.8 dBm on transistors, against -11.0 dBm from the model;
 - gate resistance: 0.03 dB of NF at code 8 at tt and ss_hot;
 - choke at 22.8 and 25.2 nH: S11 -8.22 dB at worst (ss_hot, 25.2 nH).
@@ -114,7 +115,9 @@ The rows of the gain, NF, match, stability, power, power-down current and wake-u
 at the code that the production trim picks at each corner. The trim, supply and wake-up benches
 each run the routine first, from the tester's two measurements of the die at 27 C and 1.8 V and
 the typical table that the tester holds (`dunwakelna/typical.txt`, the design's gain at each of
-the 16 codes at tt with no mismatch, written by `make typical`), and then simulate at the picked
+the 16 codes at tt with no mismatch, and its current and roll-off from mid-band to 0.9 GHz at
+code 8 with every res_high_po resistor moved by -10% and +10%, written by `make typical`; the
+routine reads the die's roll-off along its measured current), and then simulate at the picked
 code, which they print as `code`. The trim bench's run at tt sweeps the design again and fails
 when the committed table no longer matches it. A mismatch sample of the trim bench runs only the
 tester, the routine and the gain and NF check. Row s11_trim_ends holds the match at codes 0 and
