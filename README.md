@@ -142,9 +142,9 @@ packages and builds the netlists first.
 `lna_ctrl` with Yosys onto sky130_fd_sc_hd, then converts the gate netlist into
 `build/logic/lna_ctrl.spice`. CI
 (`.ci/run`) builds, runs `make check` and then `signoff run` on each configuration in `signoff/`.
-The CI run of commit 0ddb7ef, in a clean clone with an empty HOME on 8 cores, took 1048 s of
-wall time: 337 tests passed and 2 listed misses failed as expected (the fast die's trim pick),
-the macro's sign-off ended SIGNOFF OPEN (spec 785 s, the one failed row, gain_supply, is in
+The CI run of commit 70d1c17, in a clean clone with an empty HOME on 8 cores, took 1338 s of
+wall time: 364 tests passed, the macro's sign-off ended SIGNOFF OPEN (spec 1070 s, the one
+failed row, gain_supply, is in
 `signoff/pending`; faults 2 of 2 caught) and the drawn core's SIGNOFF PASS.
 
 The tools are ngspice 45, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Icarus Verilog,
