@@ -310,14 +310,22 @@ TYPICAL_RUNS = ["typical"] + [f"typical_{sheet_tag(factor)}" for factor in SHEET
 FREQUENCY_TOLERANCE = 1e-6  # relative
 
 
+# The typical sweep and the moved-resistor runs read the current and the three points alike, so
+# that their roll-offs compare.
+def current_lines(name):
+    return ["op", "let current = -i(vdd) * 1000", f'echo "typical {name} $&current"', "destroy all"]
+
+
+SWEEP_LINES = [f"ac lin 3 {SWEEP_START:.6g} {TEST_FREQUENCY:.6g}", "let gain = db(2*(v(outp)-v(outn)))"]
+
+
 def typical_sweep():
     lines = [".control", "set num_threads=1"]
     for code in CODES:
         lines += [f"alterparam code = {code}", "reset"]
         if code == TEST_CODE:
-            lines += ["op", "let current = -i(vdd) * 1000", 'echo "typical current_ma $&current"', "destroy all"]
-        lines += [f"ac lin 3 {SWEEP_START:.6g} {TEST_FREQUENCY:.6g}", "let gain = db(2*(v(outp)-v(outn)))",
-                  "let mid = gain[1]", f'echo "typical code{code}_db $&mid"']
+            lines += current_lines("current_ma")
+        lines += [*SWEEP_LINES, "let mid = gain[1]", f'echo "typical code{code}_db $&mid"']
         if code == TEST_CODE:
             lines += ["let test = gain[2]", 'echo "typical test_db $&test"',
                       "let mid_hz = real(frequency[1])", 'echo "typical mid_hz $&mid_hz"',
@@ -330,9 +338,8 @@ def sheet_sweep(factor):
     """Current and roll-off from mid-band to the test frequency at the test code, under the header
     of typical_header(folder, factor)."""
     tag = sheet_tag(factor)
-    return "\n".join([".control", "set num_threads=1", f"alterparam code = {TEST_CODE}", "reset", "op",
-                      "let current = -i(vdd) * 1000", f'echo "typical {tag}_current_ma $&current"', "destroy all",
-                      f"ac lin 3 {SWEEP_START:.6g} {TEST_FREQUENCY:.6g}", "let gain = db(2*(v(outp)-v(outn)))",
+    return "\n".join([".control", "set num_threads=1", f"alterparam code = {TEST_CODE}", "reset",
+                      *current_lines(f"{tag}_current_ma"), *SWEEP_LINES,
                       "let roll = gain[1] - gain[2]", f'echo "typical {tag}_rolloff_db $&roll"', "destroy all",
                       ".endc", ""])
 
