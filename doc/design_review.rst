@@ -350,7 +350,7 @@ redraw of the core.
        39 ohm. The typical die ships code 9, and NF at ss_hot is 4.25 dB at the slow die's code.
        The routine reads the die's roll-off from mid-band to 0.9 GHz along its measured current,
        from the typical design with its resistors 10% low and high, and picks the nearest code
-       at all five corners.
+       at all five corners (doc/records/trim_search.txt, the run of this revision).
      - rows nf_max, gain_trimmed, trim_reach_high and trim_reach_low, doc/records/trim_search.txt
    * - 42
      - CI took 2380 s on 8 cores, most of it building the typical model in each trim run.
@@ -409,7 +409,7 @@ and five small ngspice runs of single devices on the kit's models.
        fast die with a low mismatch sample pegs at code 15 about 0.5 dB under the target.
      - medium
      - T3 = 54 + 6c and T4 = 0.5 + 0.5 (15 - c), with 1.30 dB above code 8 and 2.21 dB below it
-       in the typical table. A fast die ships code 13, so a fast die with a mismatch sample more
+       in the typical table. A fast die ships code 13 (doc/records/trim_search.txt), so a fast die with a mismatch sample more
        than about 0.4 dB low still pegs at 15, inside the gain window. No run holds that case,
        since the mismatch rows run at tt and the mismatch record at ss_hot.
      - rows trim_reach_high and gain_trimmed, nf_mismatch and gain_mismatch at tt

@@ -37,25 +37,25 @@ the wake-up and power-down behaviour and the model. Its tables and plots are sti
 of commit 2d8ac19, before the revision below, and are rebuilt with the next revision of the
 model.
 
-The figures below are from the clean-clone CI run of commit 0ddb7ef (`signoff run
+The figures below are from the clean-clone CI run of commit 70d1c17 (`signoff run
 signoff/dunwakelna.toml` in `.ci/run`, lna_core extracted, lna_bias and the logic from their
-schematics, which is why signoff prints "on the schematic"; the run of eab6754 gave the same
-figures), worst corner first, each at the code that the production trim picks:
+schematics, which is why signoff prints "on the schematic"), worst corner first, each at the
+code that the production trim picks:
 
 | Row | Figure | Limit |
 |---|---|---|
 | gain_min | 10.97 dB at ss_cold | at least 10 dB |
 | nf_max | 4.25 dB at ss_hot | at most 4.5 dB |
 | s11_max | -8.36 dB at ss_hot | at most -8 dB |
-| gain_trimmed | 12.29 to 12.53 dB | 11 to 13 dB |
+| gain_trimmed | 12.29 to 12.69 dB (12.69 dB at ff_cold) | 11 to 13 dB |
 | gain_trimmed_high_supply_hot | 12.74 dB at ss_hot, 1.98 V | 11 to 13 dB |
-| nf_low_supply_hot | 3.82 dB at ff_hot, 1.62 V | at most 4.5 dB |
+| nf_low_supply_hot | 3.77 dB at ff_hot, 1.62 V | at most 4.5 dB |
 | wakeup | 441 ns at ss_cold | at most 1000 ns |
 | pd_current | 0.19 uA at ff_hot | at most 5 uA |
 | power | 19.29 mW at tt (code 9) | at most 20 mW |
-| stability_k | 58.2 at ff_cold | above 1 |
+| stability_k | 55.7 at ff_cold | above 1 |
 | model_agreement | 0.079 dB at ss_hot | at most 0.5 dB |
-| nf_mismatch, gain_mismatch | 3.51 dB, 11.20 dB over 30 samples at tt | 4.5 dB, 10 dB |
+| nf_mismatch, gain_mismatch | 3.56 dB, 11.14 dB over 30 samples at tt | 4.5 dB, 10 dB |
 | s11_trim_ends | -8.20 dB at ss_hot, code 0 | at most -8 dB |
 | headroom_vds_margin | 151.5 mV at ff_hot, 1.62 V | at least 50 mV |
 | loop_phase_margin | 67.8 degrees at ff_cold | at least 45 degrees |
