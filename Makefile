@@ -87,7 +87,9 @@ plots: deps
 clean:
 	rm -rf build
 
-# LAYOUT of lna_core: Magic draws it with the kit's device generators (layout/lna_core.tcl)
+# LAYOUT: Magic draws lna_core (the five signal-path blocks as one) and lna_bias with the kit's
+# device generators. Both scripts read every size from the netlists, so a GDS is rebuilt after
+# any change of its schematics.
 LAYOUT_BLOCKS := lna_cg lna_cs lna_comb lna_trim lna_mirror
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -95,13 +97,19 @@ PYTHON_EXE ?= python3
 .PHONY: layout layout-png
 all: layout
 
-layout: build/layout/lna_core.gds build/lvs/lna_core.spice
+layout: build/layout/lna_core.gds build/lvs/lna_core.spice build/layout_bias/lna_bias.gds
 
-build/layout/lna_core.gds build/layout/lna_core.mag &: layout/lna_core.tcl
+build/layout/lna_core.gds build/layout/lna_core.mag &: layout/lna_core.tcl spice/lna_core.spice $(LAYOUT_BLOCKS:%=build/xschem/%.spice)
 	rm -rf build/layout
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lna_core.tcl </dev/null >build/layout.log 2>&1
 	@test -s build/layout/lna_core.gds || { grep 'LAYOUT ERROR' build/layout.log; exit 1; }
+
+build/layout_bias/lna_bias.gds: layout/lna_bias.tcl build/xschem/lna_bias.spice
+	rm -rf build/layout_bias
+	@mkdir -p build/layout_bias
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lna_bias.tcl </dev/null >build/layout_bias.log 2>&1
+	@test -s $@ || { grep 'LAYOUT ERROR' build/layout_bias.log; exit 1; }
 
 # the schematic for LVS: the drawn blocks under lna_core, in one file
 build/lvs/lna_core.spice: spice/lna_core.spice $(LAYOUT_BLOCKS:%=build/xschem/%.spice)
@@ -109,7 +117,10 @@ build/lvs/lna_core.spice: spice/lna_core.spice $(LAYOUT_BLOCKS:%=build/xschem/%.
 	cat $(LAYOUT_BLOCKS:%=build/xschem/%.spice) spice/lna_core.spice >$@.tmp
 	mv $@.tmp $@
 
-layout-png: doc/lna_core_layout.png
+layout-png: doc/lna_core_layout.png doc/lna_bias_layout.png
 
 doc/lna_core_layout.png: build/layout/lna_core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+doc/lna_bias_layout.png: build/layout_bias/lna_bias.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@

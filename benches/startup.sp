@@ -63,12 +63,13 @@ while k < 4
   alterparam tramp = $&ramp
   alterparam late = $&pd_late
   reset
-* IREF is read at the output device of lna_bias, because the devices of an extracted
-* lna_core are renumbered.
-  save v(vdd) v(xfix.xdut.fc_done) v(xfix.xdut.en) v(xfix.xdut.xbias.valid) i(vdd) @m.xfix.xdut.xbias.xmp4c.msky130_fd_pr__pfet_01v8[id]
+* IREF is read in the 0 V source that python3 -m dunwakelna.startup places between lna_bias
+* and lna_core in a copy of the top cell, because both blocks are extracted and their devices
+* renumbered.
+  save v(vdd) v(xfix.xdut.fc_done) v(xfix.xdut.en) v(xfix.xdut.xbias.valid) i(vdd) i(v.xfix.xdut.vsense_iref)
   tran 100n $&tend
 
-  let iload = @m.xfix.xdut.xbias.xmp4c.msky130_fd_pr__pfet_01v8[id]
+  let iload = i(v.xfix.xdut.vsense_iref)
   let vsupply = v(vdd)
   let valid_rel = v(xfix.xdut.xbias.valid) - 0.5*vsupply
   let fc_rel = v(xfix.xdut.fc_done) - 0.5*vsupply

@@ -212,25 +212,36 @@ revision and stand in the pending list.
    * - 25
      - Stage currents leave through single via cuts, far above the kit's DC rules.
      - high
-     - Not fixed in this revision. The redraw of the core sizes every path from its current.
-     - pending list (layout_current)
+     - The redrawn core takes every current over 0.1 mA in metal4 drops spread along the
+       device's drain and source straps, each with the via2 and via3 cuts for its share under the
+       kit's DC rules, and the resistor heads through 14 via1, 33 via2 and 15 via3 cuts. The
+       currents and cuts stand beside each group in the layout script.
+     - current and resistance table of the blocks note, ``build/layout/paths.txt``
    * - 26
      - About 24 ohm of unextracted wire in the sources of M2 and M2P, and more on RFIN and RD.
      - high
-     - Not fixed in this revision. The redraw keeps gm R at most about 0.1.
-     - pending list (layout_resistance)
+     - gm R of the source paths is 0.02 to 0.06 at tt (M2 0.52 ohm, M2P 0.59, M3 1.67, M1 0.97),
+       RFIN about 1.8 ohm from the pin, an RD strip's wiring 2.2% of the strip. The extraction
+       still holds no resistance, so these are the layout's own estimates.
+     - same table
    * - 27
      - The common centroids hold in x only, replicas are single fingers without dummies.
      - medium
-     - Replicas now take their device's finger, and the OTA pair and its loads are A-B-B-A.
-       The two-dimensional centroids come with the redraw.
-     - pending list (layout_matching)
+     - Each replica sits at the centre of its device's array with dummies at both ends, MR2
+       and MRP on a metal2 strap joining their device's finger sources. RD3 and RD4 are four
+       equal strips each, ABBA BAAB between dummies. The trim units are tapped at every unit.
+       RL1 with RS4 and RL2 with RS3 are not yet made of one unit strip, the pfet mirror's
+       fingers are not equal, and the trim row's centroid is one-dimensional.
+     - layout, pending list (layout_matching)
    * - 28
      - The core is 3.7 to 1, with one metal3 track a net and capacitors far from their nodes.
      - medium
-     - The MIM arrays now stand over their devices. The row is longer still (1530 um) because
-       of the narrow fingers. The compact floorplan comes with the redraw.
-     - pending list (layout_floorplan)
+     - Four tiers of row, channel and MIM shelf, 460 by 432 um (0.199 mm², 1.07 to 1). The gate,
+       source and output couplings of the combiner stand on the shelf over M3 and M4. Its RF
+       nets came out with more capacitance than before except X and DR2, which costs S11 and NF
+       at 1 GHz on the extracted core.
+     - area figure of signoff/lna_core.toml, RF-net table of the blocks note, pending list
+       (layout_rf_nets, s11_max, nf_max, s11_trim_ends)
    * - 29
      - Gain after trim follows supply and temperature (11.35 to 13.28 dB).
      - high
@@ -322,8 +333,8 @@ Review of the gain's revision
 
 A later review read the gain's revision (the replica loop, the VGS-over-R branch, the narrow RF
 fingers, the typical trim model and the 24 nH choke) and ran a copy of its extracted core. Its
-rows are answered here, except the Kelvin connections of the replicas, which come with the
-redraw of the core.
+rows are answered here. The Kelvin connections of the replicas came with the redraw of the
+core.
 
 .. list-table::
    :header-rows: 1
@@ -371,14 +382,17 @@ redraw of the core.
      - The replica loop's phase margin was 31.6 to 40.4 degrees on the extracted core, because
        DR2's track put a pole inside the loop's unity gain, and a larger CCO slowed the wake-up.
      - high
-     - RZ, 2 kohm in series with CCO, a zero near 22 MHz.
-     - rows loop_phase_margin and wakeup
+     - RZ, 2 kohm in series with CCO, a zero near 22 MHz. The redrawn core puts the OTA beside
+       MR2, so DR2 carries 74 fF against 197 fF before.
+     - rows loop_phase_margin and wakeup on the redrawn core
    * - 45
      - The replica loop holds MR2 exactly, so a drop in M2's source wiring is left uncorrected.
      - high
-     - Not fixed in this revision. Kelvin straps from each replica to its device's finger sources
-       come with the redraw of the core.
-     - pending list (layout_resistance)
+     - MR2 and MRP sit inside their devices' arrays, and a metal2 strap along each group joins
+       the replica's source to the device's finger sources. M2's source path is 0.52 ohm to the
+       VSS track. M1's source is RFIN, so MR1 keeps its own strap to VSS and RFIN's path is in
+       the table instead.
+     - current and resistance table of the blocks note
    * - 46
      - The match was kept by retuning the choke while RFIN's capacitance grew, leaving under
        0.1 dB for the choke's tolerance.

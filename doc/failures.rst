@@ -435,3 +435,48 @@ Planted RL1 fault not read by its row
    of commit eab6754, faults 1 of 2). Fix: the fault names row headroom_gain, the gain at the
    fixed code 15, which reads 9.15 dB with the fault against 11.52 dB without it (signoff sim of
    the headroom bench at ff_hot on a patched copy; faults 2 of 2 in the CI run of 0ddb7ef).
+
+Redrawn core shorted VSS to every bias line
+   The first compact draw of lna_core failed LVS with VSS shorted to IREF, ICAS, EN_B, FC and
+   the trim bits. The script read MRD's finger width from the netlist as 2.0, and Magic's
+   generator, given 2.0 rather than 2, reused the one-finger cell it had made for MPDC (1.0), so
+   the script's comb of five fingers lay across a one-finger device and its guard ring. A width
+   of 1.75 had also been read as 1 through an integer division of W by nf. Fix: the widths are
+   computed in floating point and written with %g; both layout scripts do so.
+
+Gain lost in the first compact floorplan
+   With CC3, CX1 and MC1 a tier away from M3, M4 and RL1, G3, X and S4 carried long tracks and
+   jumpers, and the gain at 0.65 GHz and code 8 on the extracted core fell to 11.62 dB against
+   12.34 dB for the layout before (core_gain bench at tt). Removing the extracted capacitance of
+   G3 alone gave back 0.67 dB, of S4 0.51 dB and of X 0.51 dB. Fix: CC3, CX1 and CC4 stand first
+   on the shelf over M3 and M4, MC1 beside RL1, and the rest of CX2, whose plates S3 and Y moved
+   the gain by less than 0.1 dB, goes to the shelves with room. The gain came back to 12.32 dB.
+
+S11 and NF at 1 GHz on the redrawn core
+   The redrawn core reads S11 -7.27 dB and NF 4.68 dB at ss_hot at the trim's code, against
+   -8.36 and 4.25 dB before (signoff run of the redraw, first version). At tt and code 8 S11 at
+   1 GHz is -7.76 dB against -8.86 dB, because RFIN, G2, G2P and Y carry 50 to 330 fF more than
+   before and move the match down in frequency. Removing any one of these nets' capacitance
+   gives back 0.8 to 1.1 dB of S11. Attempts, each judged by ngspice on signoff's extraction at tt:
+   - 1.2 um between RF tracks that stand side by side: G2 366 to 357 fF and no change of S11,
+     for 17 um more height, which took the block over 0.2 mm². Not kept.
+   - 3.5 um between the metal5 jumpers of sensitive nets and 1 um beside the power tracks:
+     no net moved by more than 15 fF. Not kept.
+   - A bias line between each CS gate and Y in the track order, ICAS between G3 and Y, and
+     M2P's gate filter and switches back beside M2P: G2P 452 to 343 fF, S11 -7.96 dB. Kept.
+   - The choke at 21, 22 and 23 nH against 24 nH: S11 at best -8.20 dB (22 nH), with NF at
+     0.3 GHz 0.18 dB worse. Not kept; the choke stays at 24 nH.
+   The rows s11_max, nf_max and s11_trim_ends stand in the pending list with their figures. A
+   floorplan that keeps the input devices, their MIMs and Y's current in one tier is the next
+   lever.
+
+Start-up bench on the extracted lna_bias
+   The start-up deck read IREF at the output device MP4C of lna_bias by name, which the
+   extraction renumbers, so every case gave no value (signoff run of the redraw, first version).
+   Fix: the bench is a command that places a 0 V source between lna_bias and lna_core in a copy
+   of the top cell, as the regulation bench does, and the deck reads IREF there.
+
+R1 of the beta multiplier in two strips
+   Drawn as two strips of half its length in series, R1 gained a pair of heads and IREF of the
+   extracted lna_bias fell 5% below the schematic (41.0 against 43.2 uA at tt, bias_alone bench).
+   Fix: R1 is matched to nothing and is drawn as the schematic's one strip.

@@ -72,29 +72,37 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 440 0 0 {name=CT4 W=30 L=33 MF=2 model=cap_m
 C {devices/lab_pin.sym} 0 410 0 0 {name=l34 lab=T4}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l35 lab=VSS}
 T {4 pF tail bypass} -60 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 320 440 0 0 {name=RD3A L=0.79 mult=1 model=res_high_po_5p73 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 320 440 0 0 {name=RD3A L=1.49 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 320 410 0 0 {name=l36 lab=VDD}
 C {devices/lab_pin.sym} 320 470 0 0 {name=l37 lab=OUTN}
 C {devices/lab_pin.sym} 300 440 0 0 {name=l38 lab=VSS}
-T {three 0.79 um strips in parallel, RD 39 ohm, heads half of it} 260 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 640 440 0 0 {name=RD3B L=0.79 mult=1 model=res_high_po_5p73 spiceprefix=X}
+T {four 1.49 um strips in parallel, RD 39 ohm, heads 38% of it} 260 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 640 440 0 0 {name=RD3B L=1.49 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 640 410 0 0 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 640 470 0 0 {name=l40 lab=OUTN}
 C {devices/lab_pin.sym} 620 440 0 0 {name=l41 lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 960 440 0 0 {name=RD3C L=0.79 mult=1 model=res_high_po_5p73 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 960 440 0 0 {name=RD3C L=1.49 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 960 410 0 0 {name=l42 lab=VDD}
 C {devices/lab_pin.sym} 960 470 0 0 {name=l43 lab=OUTN}
 C {devices/lab_pin.sym} 940 440 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1280 440 0 0 {name=RD4A L=0.79 mult=1 model=res_high_po_5p73 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1280 440 0 0 {name=RD4A L=1.49 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 410 0 0 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 1280 470 0 0 {name=l46 lab=OUTP}
 C {devices/lab_pin.sym} 1260 440 0 0 {name=l47 lab=VSS}
-T {three 0.79 um strips in parallel, RD 39 ohm, heads half of it} 1220 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 440 0 0 {name=RD4B L=0.79 mult=1 model=res_high_po_5p73 spiceprefix=X}
+T {four 1.49 um strips in parallel, RD 39 ohm, heads 38% of it} 1220 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 440 0 0 {name=RD4B L=1.49 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 410 0 0 {name=l48 lab=VDD}
 C {devices/lab_pin.sym} 1600 470 0 0 {name=l49 lab=OUTP}
 C {devices/lab_pin.sym} 1580 440 0 0 {name=l50 lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 0 660 0 0 {name=RD4C L=0.79 mult=1 model=res_high_po_5p73 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 660 0 0 {name=RD4C L=1.49 mult=1 model=res_high_po_5p73 spiceprefix=X}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 0 690 0 0 {name=l52 lab=OUTP}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l53 lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 320 660 0 0 {name=RD3D L=1.49 mult=1 model=res_high_po_5p73 spiceprefix=X}
+C {devices/lab_pin.sym} 320 630 0 0 {name=l54 lab=VDD}
+C {devices/lab_pin.sym} 320 690 0 0 {name=l55 lab=OUTN}
+C {devices/lab_pin.sym} 300 660 0 0 {name=l56 lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 640 660 0 0 {name=RD4D L=1.49 mult=1 model=res_high_po_5p73 spiceprefix=X}
+C {devices/lab_pin.sym} 640 630 0 0 {name=l57 lab=VDD}
+C {devices/lab_pin.sym} 640 690 0 0 {name=l58 lab=OUTP}
+C {devices/lab_pin.sym} 620 660 0 0 {name=l59 lab=VSS}

@@ -37,38 +37,50 @@ the wake-up and power-down behaviour and the model. Its tables and plots are sti
 of commit 2d8ac19, before the revision below, and are rebuilt with the next revision of the
 model.
 
-The figures below are from the clean-clone CI run of commit 70d1c17 (`signoff run
-signoff/dunwakelna.toml` in `.ci/run`, lna_core extracted, lna_bias and the logic from their
-schematics, which is why signoff prints "on the schematic"), worst corner first, each at the
-code that the production trim picks:
+The figures below are from `signoff run signoff/dunwakelna.toml` on this revision (RUN_NAME),
+with lna_core and lna_bias both extracted from their layouts and the logic from its gate
+netlist, worst corner first, each at the code that the production trim picks:
 
 | Row | Figure | Limit |
 |---|---|---|
-| gain_min | 10.97 dB at ss_cold | at least 10 dB |
-| nf_max | 4.25 dB at ss_hot | at most 4.5 dB |
-| s11_max | -8.36 dB at ss_hot | at most -8 dB |
-| gain_trimmed | 12.29 to 12.69 dB (12.69 dB at ff_cold) | 11 to 13 dB |
-| gain_trimmed_high_supply_hot | 12.74 dB at ss_hot, 1.98 V | 11 to 13 dB |
-| nf_low_supply_hot | 3.77 dB at ff_hot, 1.62 V | at most 4.5 dB |
-| wakeup | 441 ns at ss_cold | at most 1000 ns |
+| gain_min | 10.57 dB at ss_cold | at least 10 dB |
+| nf_max | 4.60 dB at ss_hot (pending) | at most 4.5 dB |
+| s11_max | -7.58 dB at ss_hot (pending) | at most -8 dB |
+| gain_trimmed | 12.20 to 12.73 dB (12.73 dB at ff_cold) | 11 to 13 dB |
+| gain_trimmed_high_supply_hot | 12.71 dB at ss_hot, 1.98 V | 11 to 13 dB |
+| nf_low_supply_hot | 3.95 dB at ff_hot, 1.62 V | at most 4.5 dB |
+| wakeup | 546 ns at ss_cold | at most 1000 ns |
 | pd_current | 0.19 uA at ff_hot | at most 5 uA |
-| power | 19.29 mW at tt (code 9) | at most 20 mW |
-| stability_k | 55.7 at ff_cold | above 1 |
-| model_agreement | 0.079 dB at ss_hot | at most 0.5 dB |
-| nf_mismatch, gain_mismatch | 3.56 dB, 11.14 dB over 30 samples at tt | 4.5 dB, 10 dB |
-| s11_trim_ends | -8.20 dB at ss_hot, code 0 | at most -8 dB |
-| headroom_vds_margin | 151.5 mV at ff_hot, 1.62 V | at least 50 mV |
-| loop_phase_margin | 67.8 degrees at ff_cold | at least 45 degrees |
-| bias_loop_phase_margin | 78.6 degrees at ff_hot | at least 45 degrees |
-| bias_iref_supply, bias_m2_supply | 0.61%, 1.06% at ss_cold | at most 2% |
-| gain_supply | 0.353 dB at ss_cold (pending) | at most 0.3 dB |
+| power | 19.28 mW at tt (code 9) | at most 20 mW |
+| stability_k | 56.9 at ff_cold | above 1 |
+| model_agreement | 0.083 dB at ss_hot | at most 0.5 dB |
+| startup | 33.6 uA at ss_cold | at least 1 uA |
+| nf_mismatch, gain_mismatch | 3.86 dB, 10.79 dB over 30 samples at tt | 4.5 dB, 10 dB |
+| s11_trim_ends | -7.36 dB at ss_hot, code 15 (pending) | at most -8 dB |
+| headroom_vds_margin | 146.5 mV at ff_hot, 1.62 V | at least 50 mV |
+| loop_phase_margin | 79.5 degrees at ff_cold | at least 45 degrees |
+| bias_loop_phase_margin | 74.0 degrees at ff_hot | at least 45 degrees |
+| bias_iref_supply, bias_m2_supply | 0.62%, 1.07% at ss_cold | at most 2% |
+| gain_supply | 0.373 dB at ss_cold (pending) | at most 0.3 dB |
 
-The trim ships code 9 at tt, 6 on slow and 13 on fast silicon. gain_supply, a row of our own on
-the gain's change from 1.62 to 1.98 V at code 8, stands in `signoff/pending` with three recorded
-attempts: the bias holds IREF and M2's current, but the trim DAC's tail units and the nodes X and
-Y follow VDD. The pending list also holds the stretch rows for NF (3.5 dB), power (10 mW) and IIP3 (-10 dBm, from
-the model), which are missed with no attempt aimed at them, the redraw of the core, the layout
-of lna_bias, the model from block runs and the rebuilt datasheet.
+`signoff run signoff/lna_bias.toml` judges lna_bias alone: IREF of the extracted block into a
+copy of lna_core's IREF diode reads 32.0 to 53.2 uA over the five corners (row bias_iref_ua,
+30 to 62 uA), against 33.8 to 55.9 uA on its schematic.
+
+The trim ships code 9 at tt, 6 on slow and 13 on fast silicon. The redraw of lna_core in this
+revision (blocks note, Layout) sizes every path from its current and brings the source paths to
+gm R of 0.02 to 0.06, but its RF nets carry more extracted capacitance than the long row did, so
+S11 and NF at 1 GHz moved past their limits at the slow corners: s11_max, nf_max and
+s11_trim_ends stand in `signoff/pending` with four recorded attempts. The long row's figures
+(S11 -8.36 dB, NF 4.25 dB) came from an extraction without its estimated 24 ohm in the sources
+of M2 and M2P and 9 to 19 ohm on RFIN, with which the same core gives 5.3 dB of gain at tt
+(blocks note). gain_supply, a row of our own on the gain's change from 1.62 to 1.98 V at code 8,
+stands in the pending list with three recorded attempts: the bias holds IREF and M2's current,
+but the trim DAC's tail units and the nodes X and Y follow VDD. The pending list also holds the
+stretch rows for NF (3.5 dB), power (10 mW) and IIP3 (-10 dBm, from the model), which are missed
+with no attempt aimed at them, the matching that needs schematic revisions, the RF nets'
+capacitance, the records on the redrawn core, the model from block runs and the rebuilt
+datasheet.
 
 `make records` reruns the runs too long for CI into `doc/records/`: the trim ends at the five
 corners, every bench at the twelve crossings that no corner holds (doc/records/crossings.toml),
@@ -76,8 +88,10 @@ the mismatch rows at ss_hot, the two-tone intermodulation at tt, the search over
 against which the production trim is checked, the NF with the estimated poly gate resistances in
 series with the RF fingers (doc/records/gate_resistance.txt, and gate_resistance_before.txt for
 the 8 to 10 um fingers of commit 99e227b), and S11 with the external choke 5% off its value
-(doc/records/choke_tolerance.txt). Each was rerun on the extracted core, whose circuit has not
-changed since commit cc4168b:
+(doc/records/choke_tolerance.txt). Each record below was run on the layout before the redraw
+of this revision (the extracted core of commit cc4168b and later, before RD became four strips and
+the core gained its decoupling), and none has been run on the redrawn core yet (pending list,
+records_redraw):
 
 - crossings (commit ca0d3e3, before the routine read the roll-off from the current, so the fast
   crossings shipped one code lower than they would now; pending): every binding row is met at all twelve (NF 4.20 dB, S11 -8.44 dB,
@@ -97,11 +111,13 @@ changed since commit cc4168b:
 - gate resistance: 0.03 dB of NF at code 8 at tt and ss_hot;
 - choke at 22.8 and 25.2 nH: S11 -8.22 dB at worst (ss_hot, 25.2 nH).
 
-The layout of lna_core is drawn by `layout/lna_core.tcl` with the kit's Magic device generators,
-1551 by 307 um since the RF fingers were narrowed for gate resistance (a compact redraw is
-pending). `signoff run signoff/lna_core.toml` checks its DRC in KLayout and Magic, its LVS
-against the blocks' netlists, a gain row on the extracted core at the five corners, and two
-planted faults. The macro's configuration plants two more, RL1 drawn ten times short (the
+The layouts are drawn by `layout/lna_core.tcl` and `layout/lna_bias.tcl` with the kit's Magic
+device generators (doc/lna_core_layout.png, doc/lna_bias_layout.png). lna_core is 460 by 432 um
+(0.199 mm²) in four tiers of devices, tracks and MIM shelves, and lna_bias 186 by 212 um; the
+blocks note has the floorplan, the current and resistance of the main paths and the RF nets'
+capacitance. `signoff run signoff/lna_core.toml` checks the core's DRC in KLayout and Magic, its
+LVS against the blocks' netlists, a gain row on the extracted core at the five corners, and two
+planted faults, and `signoff run signoff/lna_bias.toml` the DRC, LVS and IREF of lna_bias. The macro's configuration plants two more, RL1 drawn ten times short (the
 production trim rejects that die, so it is caught by row headroom_gain, the gain at the fixed
 code 15) and the trim code not gated by the enable in lna_ctrl (caught by row logic_bench).
 
@@ -135,7 +151,8 @@ packages and builds the netlists first.
 | `make records` | the runs kept outside CI (trim ends, crossings, mismatch at ss_hot, two-tone, search over every code, gate resistance, choke tolerance), written to `doc/records/` |
 | `make typical` | the tester's typical table, `dunwakelna/typical.txt`, from the trim bench's sweep of the design at tt |
 | `make plots` | the datasheet's plots in `doc/plots/`, from the last `signoff run signoff/dunwakelna.toml` in `build/` |
-| `make layout` | lna_core drawn in Magic into `build/layout/`, and its LVS netlist into `build/lvs/` |
+| `make layout` | lna_core drawn in Magic into `build/layout/` with its path estimates in `paths.txt`, its LVS netlist into `build/lvs/`, and lna_bias into `build/layout_bias/` |
+| `make layout-png` | the pictures of both layouts in `doc/` |
 | `make deps` | the Python packages in `requirements.txt`, installed with pip (run by the commands above) |
 
 `make all` netlists the xschem leaves into `build/xschem/`, draws lna_core, and synthesises
@@ -157,12 +174,12 @@ Verilator, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A P
 |---|---|
 | `xschem/` | leaf schematics and symbols: lna_cg, lna_cs, lna_comb, lna_trim, lna_mirror, lna_bias |
 | `spice/` | lna_core and the top cell dunwakelna, hand-written above the leaves |
-| `layout/` | the Magic Tcl script that draws lna_core |
+| `layout/` | the Magic Tcl scripts that draw lna_core and lna_bias |
 | `rtl/` | lna_ctrl in SystemVerilog |
 | `flow/lna_ctrl/` | the configuration, SDC and timing check of the stock OpenROAD flow for lna_ctrl |
 | `benches/` | ngspice testbenches, and in `environment.spice` the fixture around the macro (source, pad, choke, mixer input, drivers) |
 | `dunwakelna/` | measurement code (NF, S-parameters, wake-up, IIP3), the model and its block runs, the production trim and the plain decks run at its code, the noise bench without CX1 and CX2, and the logic bench and flow commands |
 | `scripts/` | synthesis of lna_ctrl and its conversion to SPICE, the runs of `make sim` and their summary, the records, the layout picture and the datasheet's plots |
-| `signoff/` | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the macro and of the two drawn blocks, the locked limits and the pending list |
 | `doc/` | datasheet and its plots, blocks and ports, sizing note, model note, design review table, design failures, records kept outside CI |
 | `tests/` | tests of the measurement code, the model and the trim routine, the logic's self-checking bench and reset test in `tests/ctrl/`, the inputs they use in `tests/cases/`, and the planted faults in `tests/faults/` |
