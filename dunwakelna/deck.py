@@ -53,6 +53,14 @@ def simulate_alone(folder, name, body, minutes=30, header=None):
 # A plain deck of benches/ runs here at a code of its own, with the cells and the header that
 # signoff gives a command. Its includes are made absolute, since the run happens elsewhere.
 
+def included(words, folder):
+    """The file that a deck's .include line names, made absolute from the deck's folder, or None."""
+    if len(words) != 2 or words[0].lower() != ".include":
+        return None
+    path = Path(words[1].strip("\"'"))
+    return path if path.is_absolute() else (Path(folder) / path).resolve()
+
+
 def deck_at_code(path, code, netlist=None):
     """The lines of the plain deck at path after its title, with its parameter code set to code."""
     if not isinstance(code, int) or code not in range(16):
@@ -67,9 +75,8 @@ def deck_at_code(path, code, netlist=None):
     for index, line in enumerate(lines):
         words = line.split()
         keyword = words[0].lower() if words else ""
-        if keyword == ".include" and len(words) == 2:
-            included = Path(words[1].strip("\"'"))
-            lines[index] = f'.include "{included if included.is_absolute() else (path.parent / included).resolve()}"'
+        if included(words, path.parent):
+            lines[index] = f'.include "{included(words, path.parent)}"'
         elif keyword == ".param":
             line, count = re.subn(r"(?i)(?<![\w.])(code\s*=\s*)[^\s{}']+", rf"\g<1>{code}", line)
             settings += count

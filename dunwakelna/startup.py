@@ -2,7 +2,7 @@ import os
 from pathlib import Path
 
 from dunwakelna.data import MeasurementError, figure_line, run
-from dunwakelna.deck import KIT_CELLS, ROOT, simulate_alone
+from dunwakelna.deck import KIT_CELLS, ROOT, included, simulate_alone
 from dunwakelna.regulation import TOP, sensed_top
 from dunwakelna.trimmed import printed
 
@@ -16,15 +16,13 @@ def startup_deck(deck_text, deck_folder, netlist, kit_cells, top):
     replaced = 0
     for index, line in enumerate(lines):
         words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".include" and len(words) == 2:
-            included = Path(words[1].strip("\"'"))
-            path = included if included.is_absolute() else (Path(deck_folder) / included).resolve()
+        path = included(words, deck_folder)
+        if path:
             if path == TOP.resolve():
                 path = top
                 replaced += 1
             lines[index] = f'.include "{path}"'
-        elif keyword == ".end":
+        elif words and words[0].lower() == ".end":
             lines = lines[:index]
             break
     if replaced != 1:

@@ -37,35 +37,35 @@ the wake-up and power-down behaviour and the model. Its tables and plots are sti
 of commit 2d8ac19, before the revision below, and are rebuilt with the next revision of the
 model.
 
-The figures below are from `signoff run signoff/dunwakelna.toml` on this revision (RUN_NAME),
+The figures below are from `signoff run signoff/dunwakelna.toml` on this revision (the clean-clone CI run of commit 9247412, 1580 s on 8 cores),
 with lna_core and lna_bias both extracted from their layouts and the logic from its gate
 netlist, worst corner first, each at the code that the production trim picks:
 
 | Row | Figure | Limit |
 |---|---|---|
-| gain_min | 10.57 dB at ss_cold | at least 10 dB |
-| nf_max | 4.60 dB at ss_hot (pending) | at most 4.5 dB |
-| s11_max | -7.58 dB at ss_hot (pending) | at most -8 dB |
-| gain_trimmed | 12.20 to 12.73 dB (12.73 dB at ff_cold) | 11 to 13 dB |
-| gain_trimmed_high_supply_hot | 12.71 dB at ss_hot, 1.98 V | 11 to 13 dB |
+| gain_min | 10.51 dB at ss_cold | at least 10 dB |
+| nf_max | 4.59 dB at ss_hot (pending) | at most 4.5 dB |
+| s11_max | -7.59 dB at ss_hot (pending) | at most -8 dB |
+| gain_trimmed | 12.15 to 12.67 dB (12.67 dB at ff_cold) | 11 to 13 dB |
+| gain_trimmed_high_supply_hot | 12.66 dB at ss_hot, 1.98 V | 11 to 13 dB |
 | nf_low_supply_hot | 3.95 dB at ff_hot, 1.62 V | at most 4.5 dB |
 | wakeup | 546 ns at ss_cold | at most 1000 ns |
 | pd_current | 0.19 uA at ff_hot | at most 5 uA |
 | power | 19.28 mW at tt (code 9) | at most 20 mW |
-| stability_k | 56.9 at ff_cold | above 1 |
-| model_agreement | 0.083 dB at ss_hot | at most 0.5 dB |
+| stability_k | 58.2 at ff_cold | above 1 |
+| model_agreement | 0.082 dB at ss_hot | at most 0.5 dB |
 | startup | 33.6 uA at ss_cold | at least 1 uA |
-| nf_mismatch, gain_mismatch | 3.86 dB, 10.79 dB over 30 samples at tt | 4.5 dB, 10 dB |
-| s11_trim_ends | -7.36 dB at ss_hot, code 15 (pending) | at most -8 dB |
+| nf_mismatch, gain_mismatch | 3.83 dB, 10.75 dB over 30 samples at tt | 4.5 dB, 10 dB |
+| s11_trim_ends | -7.37 dB at ss_hot, code 15 (pending) | at most -8 dB |
 | headroom_vds_margin | 146.5 mV at ff_hot, 1.62 V | at least 50 mV |
-| loop_phase_margin | 79.5 degrees at ff_cold | at least 45 degrees |
+| loop_phase_margin | 79.4 degrees at ff_cold | at least 45 degrees |
 | bias_loop_phase_margin | 74.0 degrees at ff_hot | at least 45 degrees |
 | bias_iref_supply, bias_m2_supply | 0.62%, 1.07% at ss_cold | at most 2% |
 | gain_supply | 0.373 dB at ss_cold (pending) | at most 0.3 dB |
 
 `signoff run signoff/lna_bias.toml` judges lna_bias alone: IREF of the extracted block into a
-copy of lna_core's IREF diode reads 32.0 to 53.2 uA over the five corners (row bias_iref_ua,
-30 to 62 uA), against 33.8 to 55.9 uA on its schematic.
+copy of lna_core's IREF diode reads 33.6 to 56.1 uA over the five corners in the same CI run
+(row bias_iref_ua, 30 to 62 uA), against 33.8 to 55.9 uA on its schematic.
 
 The trim ships code 9 at tt, 6 on slow and 13 on fast silicon. The redraw of lna_core in this
 revision (blocks note, Layout) sizes every path from its current and brings the source paths to
