@@ -480,3 +480,10 @@ R1 of the beta multiplier in two strips
    Drawn as two strips of half its length in series, R1 gained a pair of heads and IREF of the
    extracted lna_bias fell 5% below the schematic (41.0 against 43.2 uA at tt, bias_alone bench).
    Fix: R1 is matched to nothing and is drawn as the schematic's one strip.
+
+Metal5 jumpers too close end to end
+   The first signed-off version of the redrawn core failed DRC at one place (m5.2, 1.6 um
+   spacing, at 215.6 and 167.1 um; signoff run of signoff/lna_core.toml on the working tree
+   before commit 9247412). The script kept two metal5 jumpers apart in x only where their
+   y ranges came within 2.5 um, but each runs 0.8 um past its ends, so two jumpers in line could
+   stand 0.9 um apart. Fix: the jumpers keep 3.5 um between their ends.

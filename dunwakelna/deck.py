@@ -75,8 +75,9 @@ def deck_at_code(path, code, netlist=None):
     for index, line in enumerate(lines):
         words = line.split()
         keyword = words[0].lower() if words else ""
-        if included(words, path.parent):
-            lines[index] = f'.include "{included(words, path.parent)}"'
+        target = included(words, path.parent)
+        if target:
+            lines[index] = f'.include "{target}"'
         elif keyword == ".param":
             line, count = re.subn(r"(?i)(?<![\w.])(code\s*=\s*)[^\s{}']+", rf"\g<1>{code}", line)
             settings += count

@@ -104,7 +104,6 @@ set NEXTY 0.0
 set pins {}
 set rails {}
 set caps {}
-set blocks {}
 
 # substrate rails
 proc rail_start {net} { set ::RAILNET $net; set ::RAILX $::X }
@@ -194,7 +193,6 @@ proc mos {name type w l nf d gnet s {gpin 1} {ma 0}} {
         }
     }
     top [expr {$yt + 1.05}]
-    set ::SPAN($name) [list $xl $X]
 }
 
 # A group mirrored about its axis. LIST holds {name d s} from the outside in, with the gate
@@ -235,7 +233,6 @@ proc ccgroup {type list gnet {center {}} {share 0} {odd {}} {kelvin 0} {dummies 
     }
     if {$share} { rect m1 [expr {$x1 + 0.6}] [expr {$::ROWY + 0.395}] $::X [expr {$::ROWY + 0.625}] }
     if {$kelvin} { rect m2 [expr {$x1 + 2.0}] [expr {$::ROWY - 0.6}] [expr {$::X - 1.5}] $::ROWY }
-    foreach it $list { set ::SPAN([lindex $it 0]) [list $x1 $::X] }
     if {$dummies} { dummy $type [lindex $list 0 0] }
 }
 proc dev {name type d gnet s} {
@@ -250,7 +247,6 @@ proc dev {name type d gnet s} {
 proc res1 {name type n1 n2} {
     global X ROWY
     drawn $name
-    set x1 $X
     bx [expr {$X + 1.0}] $ROWY [expr {$X + 1.0}] $ROWY
     magic::gencell sky130::sky130_fd_pr__res_high_po_$type $name l [lindex $::SZ($name) 0] guard 1 viagb 100
     lassign [select bbox] a b c e
@@ -263,13 +259,11 @@ proc res1 {name type n1 n2} {
     pin m1 [expr {$xc + 1.2}] $yb $n2
     set X [expr {$xc + 2.7}]
     top [expr {$e / 200.0}]
-    set ::SPAN($name) [list $x1 $X]
 }
 # long high-po strip laid on its side in its own guard ring, so that it fits a short row
 proc res1h {name type n1 n2} {
     global X ROWY
     drawn $name
-    set x1 $X
     bx [expr {$X + 1.0}] $ROWY [expr {$X + 1.0}] $ROWY
     magic::gencell sky130::sky130_fd_pr__res_high_po_$type $name l [lindex $::SZ($name) 0] guard 1 viagb 100
     clockwise 90
@@ -284,7 +278,6 @@ proc res1h {name type n1 n2} {
     pin m1 [expr {$xc - $yp}] $yc $n2
     set X [expr {$c / 200.0 + 1.0}]
     top [expr {$e / 200.0}]
-    set ::SPAN($name) [list $x1 $X]
 }
 
 # 5.73 um strips in one tap ring, LIST of {instance L n1 n2}
@@ -336,19 +329,15 @@ proc resrow {list {n 1}} {
     top $yr
 }
 
-# MIM over the channel of its tier, placed when the channel is known. NY units stand in a
-# column, and the array is centred over XC where the ones before it leave room.
-# UNITS draws part of a MIM's units there, and the rest goes on another shelf.
-proc cap {name topnet botnet xc {ny 2} {units {}}} {
+# MIM over the channel of its tier, placed when the channel is known. The arrays of a shelf are
+# packed from the left in the order given, NY units to a column. UNITS draws part of a MIM's
+# units there, and the rest goes on another shelf.
+proc cap {name topnet botnet {ny 2} {units {}}} {
     if {[lsearch -exact $::DRAWN $name] < 0} { drawn $name }
     if {$units eq ""} { set units [lindex $::SZ($name) 2] }
     if {![info exists ::UNITS($name)]} { set ::UNITS($name) 0 }
     incr ::UNITS($name) $units
-    lappend ::caps [list $name $topnet $botnet $xc $ny $units]
-}
-proc mid {first {last {}}} {
-    if {$last eq ""} { set last $first }
-    return [expr {([lindex $::SPAN($first) 0] + [lindex $::SPAN($last) 1]) / 2.0}]
+    lappend ::caps [list $name $topnet $botnet $ny $units]
 }
 
 # TIERS
@@ -374,10 +363,8 @@ set BANDS {}
 set CAPN 0
 set RIGHT 0.0
 
-set PACK 0
 proc tier {} {
     if {$::TIER >= 0} { tier_end }
-    set ::PACK 0
     incr ::TIER
     set ::X 0.0
     set ::ROWY $::NEXTY
@@ -408,15 +395,11 @@ proc tier_end {} {
     set top $shelf
     set mx 0.0
     foreach c $::caps {
-        lassign $c name topnet botnet xc ny n
+        lassign $c name topnet botnet ny n
         lassign $::SZ($name) w l
         set parts {}
         if {$n / $ny > 0} { lappend parts [list [expr {$n / $ny}] $ny] }
         if {$n % $ny} { lappend parts [list 1 [expr {$n % $ny}]] }
-        set x1 $mx
-        set p1 [llength $::pins]
-        set insts {}
-        set k 0
         foreach pt $parts {
             lassign $pt nx nyk
             set inst ${name}_[incr ::CAPN]
@@ -435,24 +418,9 @@ proc tier_end {} {
                 lappend ::pins [list $topnet $cx $cy c$TIER 0.6]
                 lappend ::pins [list $botnet [expr {$cx + $w / 2.0 + 1.4}] $cy c$TIER 0.6]
             }
-            lappend insts $inst [list $a $b $c $e]
             if {$e > $top} { set top $e }
             set mx [expr {$c + 3.0}]
-            incr k
         }
-        set dx [expr {round(($xc - ($x1 + $mx - 3.0) / 2.0) * 200.0) / 200.0}]
-        if {$dx < 0 || $::PACK} { set dx 0.0 }
-        foreach {inst bb} $insts {
-            select cell $inst
-            move e [g $dx]
-            select clear
-            lassign $bb a b c e
-            lappend ::blocks [list [expr {$a + $dx}] $b [expr {$c + $dx}] $e]
-        }
-        for {set i $p1} {$i < [llength $::pins]} {incr i} {
-            lset ::pins $i 1 [expr {[lindex $::pins $i 1] + $dx}]
-        }
-        set mx [expr {$mx + $dx}]
         if {$mx > $::RIGHT} { set ::RIGHT $mx }
     }
     set ::NEXTY [expr {$top + 3.0}]
@@ -492,11 +460,10 @@ ccgroup pfet_01v8 {{MLA NA VDD} {MLB VO VDD}} NA {} 1
 dev MPC pfet_01v8 VBCS VO VDD
 dev MP2 pfet_01v8 DR2 VP VDD
 rail_end
-set PACK 1
-cap CG1 G1 VSS [mid M1] 2
-cap CIN2 G2 RFIN [mid M2] 2
-cap CIN2P G2P RFIN [mid M2] 2
-cap CCO VZ VDD [mid MA MPC] 2
+cap CG1 G1 VSS 2
+cap CIN2 G2 RFIN 2
+cap CIN2P G2P RFIN 2
+cap CCO VZ VDD 2
 
 # TIER 1: combiner, loads and the CS pfet
 tier
@@ -532,11 +499,10 @@ ccgroup pfet_01v8 {{M2P Y VDD}} G2P {dev MRP pfet_01v8 VBCP VBCP VDD} 0 {} 1 1
 dev MPU2P pfet_01v8 G2P EN VDD
 dev MFC2P pfet_01v8 G2P FCB VBCP
 rail_end
-set PACK 1
-cap CC3 G3 X [mid M3] 2
-cap CX1 S4 X [mid M4] 2
-cap CC4 G4 Y [mid M4] 2
-cap CX2 S3 Y [mid M3] 2 18
+cap CC3 G3 X 2
+cap CX1 S4 X 2
+cap CC4 G4 Y 2
+cap CX2 S3 Y 2 18
 
 # TIER 2: trim DAC
 tier
@@ -555,15 +521,14 @@ ccgroup nfet_01v8 {{MU33 D33 VSS} {MU43 D43 VSS} {MU32 D32 VSS} {MU42 D42 VSS} {
     {MU41 D41 VSS} {MU3B D3B VSS} {MU4B D4B VSS} {MU30 D30 VSS} {MU40 D40 VSS} {MTO NT VSS}
     {MNPF VBCP NFP} {MN1 DN1 VSS} {MNP VBCP VSS} {MN0 IREF VSS}} IREF {} 1 {MU4B MU40 MTO} 0 1
 rail_end
-set PACK 1
-cap CT3 T3 VSS [mid MS3B MS43] 2
-cap CT4 T4 VSS [mid MS43] 2
+cap CT3 T3 VSS 2
+cap CT4 T4 VSS 2
 # the rest of CX2, whose plates S3 and Y are the combiner's least sensitive nets
-cap CX2 S3 Y [mid MS43] 2 4
-cap CCAS ICAS VSS [mid MS43] 1
-cap CY YS VSS [mid MS43] 1
+cap CX2 S3 Y 2 4
+cap CCAS ICAS VSS 1
+cap CY YS VSS 1
 # supply decoupling in the room left on this shelf
-cap CDEC VDD VSS [mid MS43] 2
+cap CDEC VDD VSS 2
 
 # TIER 3: mirror and bias lines
 tier
@@ -629,18 +594,12 @@ proc seg {net x y1 y2 w} {
     if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
     return [list $net $x $y1 $y2 $w [expr {$y1 - [reach $net $y1]}] [expr {$y2 + [reach $net $y2]}]]
 }
-proc clash {net x y1 y2 w {own 0} {mims 0}} {
+proc clash {net x y1 y2 w {own 0}} {
     lassign [seg $net $x $y1 $y2 $w] - - y1 y2 - lo hi
     foreach s $::segs {
         lassign $s n sx sa sb sw slo shi
         if {($n eq $net && !$own) || abs($sx - $x) > ($w + $sw) / 2.0 + 0.55} continue
         if {$slo < $hi + 0.6 && $shi > $lo - 0.6} { return "$n at $sx" }
-    }
-    foreach bb [expr {$mims ? $::blocks : {}}] {
-        lassign $bb a b c e
-        if {$x + $w / 2.0 > $a - 0.5 && $x - $w / 2.0 < $c + 0.5 && $y1 < $e + 0.5 && $y2 > $b - 0.5} {
-            return "a MIM array at $a"
-        }
     }
     return ""
 }
