@@ -24,7 +24,7 @@ Pin         Direction Level and function
 VDD         supply    1.62 to 1.98 V
 VSS         ground
 RFIN        input     RF input. DC at VSS through the external choke, which carries the
-                      common-gate current (0.8 to 1.8 mA)
+                      common-gate current
 OUTP, OUTN  output    differential RF output into the mixer input. OUTP sits within 30 mV of
                       VDD and OUTN 25 to 200 mV below it, with the code
 PD          input     1.8 V CMOS, high for power-down
@@ -40,7 +40,7 @@ Condition                       Value
 Supply                          1.62 to 1.98 V
 Temperature                     -40 to 85 C
 Source                          50 ohm, through 0.5 pF of pad and ESD capacitance
-Input choke, outside the macro  26 nH from RFIN to VSS, Q of 10 at 0.65 GHz, 1 ohm winding
+Input choke, outside the macro  24 nH from RFIN to VSS, Q of 10 at 0.65 GHz, 1 ohm winding
 Load                            mixer input of 100 fF on each output and 2 kohm between them
 PD and TRIM drivers             sky130_fd_sc_hd__buf_2 in the SoC's 1.8 V domain
 =============================== ==========================================================
@@ -318,8 +318,11 @@ The die is trimmed once on the tester at 27 C and 1.8 V:
    differences of one typical model, and takes the code whose estimate lies nearest 12.45 dB.
    The typical model is one sweep of the whole design over the 16 codes at tt, 27 C and 1.8 V
    with no mismatch (mid-band gain at every code, 0.9 GHz gain and supply current at code 8),
-   so the routine knows only what a tester knows.
-4. A die is rejected, not trimmed, when its supply current lies outside 0.55 to 1.75 times the
+   and its current and roll-off from mid-band to 0.9 GHz at code 8 with every res_high_po
+   resistor moved by -10% and +10%; the routine reads the die's roll-off along its measured
+   current and refuses a model without these runs. So the routine knows only what a tester
+   knows.
+4. A die is rejected, not trimmed, when its supply current lies outside 0.54 to 1.52 times the
    typical model's, or when its best code would leave 11 to 13 dB. The window holds the slow
    and fast corners (0.88 and 1.18 times typical) and four sigmas of the mismatch spread.
 
@@ -336,7 +339,8 @@ Power-down and wake-up
 
 With PD high every branch from VDD to VSS is cut, the gates of the signal devices and their
 replicas are pulled off, and TR0 to TR3 are held low whatever TRIM holds. The supply current is
-then 0.11 uA at most.
+then 0.19 uA at most, at ff_hot (supply bench with lna_core and lna_bias extracted, in the
+clean-clone CI run of commit 9247412).
 
 When PD falls, the logic raises EN within a few nanoseconds. The level-sensitive start-up of
 the beta multiplier injects current until the bias is valid, so it also starts during a slow
